@@ -1,0 +1,58 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := opamp v2i vcmref bias csc swdrv otrim tia
+LEAF_NETLISTS := $(LEAVES:%=build/xschem/komtrim_%.spice)
+
+# xschem writes no parameter defaults on a top-level .subckt line
+PARAMS_komtrim_csc := units=1
+
+.PHONY: all setup schematics logic array demo test signoff clean
+
+all: schematics logic array
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+schematics: $(LEAF_NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	test -s $@ || { cat build/xschem/$*.log; exit 1; }
+	$(if $(PARAMS_$*),sed -i 's/^\(\.subckt $* .*\)$$/\1 $(PARAMS_$*)/' $@)
+
+clean:
+	rm -rf build
+
+SC_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+logic: build/logic/komtrim_logic.spice
+
+build/logic/komtrim_logic.json: rtl/komtrim_logic.sv rtl/synth.tcl
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl -l build/logic/synth.log > /dev/null
+
+build/logic/komtrim_logic.spice: build/logic/komtrim_logic.json tools/logic_spice.py
+	$(PYTHON) tools/logic_spice.py $< $(SC_SPICE) $@ CLK RST_N D T B
+
+# the committed array netlist must be what its script writes
+array: spice/gen_array.py spice/komtrim_array.spice
+	@mkdir -p build/array
+	cp spice/gen_array.py build/array/
+	$(PYTHON) build/array/gen_array.py
+	cmp build/array/komtrim_array.spice spice/komtrim_array.spice
+
+demo: setup all
+	$(PYTHON) -m komtrim.demo
+
+signoff: all
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff

@@ -1,0 +1,14 @@
+* highstart: komtrim_analog at code 128 released from both outputs at VDD
+
+.param vdd=1.8
+.include harness.inc
+.ic v(OUTP)={vdd} v(OUTN)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(OUTP) v(OUTN)
+tran 1n 20u
+wrdata highstart.txt v(OUTP) v(OUTN)
+.endc
+.end

@@ -1,0 +1,4 @@
+* every static pin of the analog part from params
+
+.include codes.inc
+.include trims.inc

@@ -1,0 +1,163 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it, working cases by
+hand from kit parameters. A second reading of the plan added cases R1 to R5. Each finding below
+gives the failing case, its severity, the fix, and the bench or row that covers it. The status
+column says what the last recorded run showed. Every figure is from the schematic at the typical
+corner unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 16 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - CM loop sign. With the triode sense pair under the first-stage loads, a rise of Voc makes
+       the loads sink more and Voc rises further (loop gain about +100).
+     - serious
+     - Sense pair under a fixed-current diode, reference devices under the loads; sign chain
+       written beside the devices in the tia schematic.
+     - loop (pm_cm), dcsweep (vocm_low, vocm_high)
+     - STATUS1
+   * - 2
+     - Second stable state. At ss, -40 C, both outputs near VDD put the summing nodes near
+       1.3 V, the PMOS pair is off and a CM loop through the first stage cannot act.
+     - serious
+     - A path that pulls the outputs down while Voc is high, independent of the first stage.
+     - highstart (row highstart), startup
+     - STATUS2
+   * - 3
+     - CM loop speed. CMFB on 20 uA of first-stage current gives a CM unity gain of 0.5 to 3 MHz.
+     - serious
+     - CM unity gain of 2 MHz or more budgeted; ugf_ratio stays a stretch row.
+     - loop (ugf_cm_mhz, ugf_ratio)
+     - STATUS3
+   * - 4
+     - I_REF against supply. A PMOS mirror with unequal V_SD moves I_REF by 0.9 % between 1.62
+       and 1.98 V.
+     - serious
+     - PMOS pass device with a matched copy whose drain is held at the string-top voltage.
+     - trim (gain_error at 1.62 and 1.98 V), vi_loop (iref_ua)
+     - STATUS4
+   * - 5
+     - Reference follower headroom. An NMOS follower needs a gate above the op-amp's reach at
+       ss, -40 C, GTRIM 31.
+     - serious
+     - PMOS pass device in v2i; the vcmref op-amp drives its string directly.
+     - vi_loop and startup at ss_cold
+     - STATUS5
+   * - 6
+     - Output stage and slew. With 180 uA second-stage loads the driver keeps 37 uA at code 255
+       with full offset trim, and a 0.6 V swing takes up to 110 ns.
+     - serious
+     - Second stage 2 x 300 uA, each side keeping at least its largest Rf current.
+     - step (settle), loop at code 255 with the trim extremes (pm_dm)
+     - STATUS6
+   * - 7
+     - CMFB sense device out of triode. An lvt sense device leaves triode at outputs of 0.55 V
+       at ss, -40 C.
+     - serious
+     - nfet_03v3_nvt sense and reference devices.
+     - dcsweep (vocm rows at every corner and trim extreme)
+     - STATUS7
+   * - 8
+     - Array headroom at the wrong corner. Overdrive grows hot and with low resistors, so a stack
+       sized at ss, -40 C needs 0.78 V at ss, 125 C, res low.
+     - serious
+     - Stack budgeted at ss, 125 C, res low, GTRIM 31, otrim 31; corner ss_hot_rlow.
+     - dcsweep at ss_hot_rlow (function_span, dnl, inl, vocm rows), row gain_error_rlow
+     - STATUS8
+   * - 9
+     - Trim extremes never run. At GTRIM 31, otrim 31 the outputs reach 0.552 and 1.248 V.
+     - serious
+     - vocm and phase-margin rows run at GTRIM 0, 16, 31 with otrim -31, 0, 31.
+     - dcsweep and loop at every trim combination
+     - STATUS9
+   * - 10
+     - CI time. A 256-code clocked transient is 14 to 34 minutes a run.
+     - serious
+     - Warm-started DC sweep of the analog part with the latches transparent; operating points
+       for the trim readings; transients only for step, supply current and the model.
+     - the CI log's time per bench
+     - STATUS10
+   * - 11
+     - Reset. RST_N cleared only the code register, so the driver latches powered up at random.
+     - serious
+     - RST_N forces every driver latch to the code-0 side.
+     - startup with CLK held high and RST_N low during the ramp (row power_up_code)
+     - STATUS11
+   * - 12
+     - Switch overlap. A driver crossing at 65 % leaves both switches off for part of each edge.
+     - minor
+     - Overlapping driver outputs, lvt switches.
+     - step (settle, sum_dip_mv)
+     - STATUS12
+   * - 13
+     - Resistor heads. Narrow units have 12.6 % head resistance with its own drift.
+     - minor
+     - res_high_po_1p41 units (head about 6 % of a unit).
+     - trim (gain_error across temperature)
+     - STATUS13
+   * - 14
+     - Trim segments below the nominal tap make R_tap(16) other than 16 units.
+     - minor
+     - R_tap(16) is exactly 16 units; the segments lie below it.
+     - vi_loop (iref_ua), function_tt
+     - STATUS14
+   * - 15
+     - Budget arithmetic. The supply items added to 0.58 mA, not 0.9 mA.
+     - minor
+     - Supply table corrected.
+     - idd
+     - STATUS15
+   * - 16
+     - Summing-node excursion. Nothing holds the summing nodes during slewing.
+     - minor
+     - The step bench prints sum_dip_mv, held to 100 mV by the row sum_excursion.
+     - step (row sum_excursion)
+     - STATUS16
+   * - 17
+     - Latch hold. If CLK reaches the latches later than clk-to-q plus the decoder, a code passes
+       half a clock early.
+     - minor
+     - Clock-skew budget; two matched buffer stages on the binary lines; row latch_hold.
+     - step (row latch_hold)
+     - STATUS17
+   * - R1
+     - Reversed binary bits between the logic and the analog part pass every row, since the
+       benches that use the whole macro apply codes whose binary bits are all equal.
+     - serious
+     - The model's 17 codes become 0, 17, 34, ..., 255 and 128.
+     - model bench (not built yet)
+     - STATUSR1
+   * - R2
+     - Settling and phase margin are never judged on the extracted core.
+     - serious
+     - A configuration of kind analog for the drawn tia, with step and loop at the same limits.
+     - not built yet
+     - STATUSR2
+   * - R3
+     - A latch race is only printed, and it shortens the settling figure.
+     - serious
+     - early_mv is a binding row (latch_hold) at every corner.
+     - step (row latch_hold)
+     - STATUSR3
+   * - R4
+     - Trimmed gain is not checked at slow transistors with low resistors.
+     - serious
+     - Row gain_error_rlow at ss_hot_rlow over the supply and temperature grid.
+     - trim (row gain_error_rlow)
+     - STATUSR4
+   * - R5
+     - The summing-node excursion and settling budgets cannot both be met without a capacitor
+       across Rf and a faster, harder-slewing loop.
+     - serious
+     - STATUSFIXR5
+     - step (rows settle, sum_excursion), loop (pm_dm)
+     - STATUSR5

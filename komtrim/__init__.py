@@ -1,0 +1,1 @@
+"""Measurement, trim and simulation support for the Komtrim setpoint DAC."""

@@ -1,0 +1,134 @@
+"""Figures of the DAC from simulated or measured data, in the project's conventions."""
+
+import math
+
+import numpy as np
+
+FULL_SCALE_V = 1.2
+CODES = 256
+LSB_V = FULL_SCALE_V / CODES
+IDEAL_SPAN_V = (CODES - 1) * LSB_V
+MID_CODE = 128
+
+
+class MeasurementError(ValueError):
+    """Data that cannot give the figure asked for."""
+
+
+def _finite(name, values, length=None):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name}: not numbers ({error})") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{name}: expected one row of values")
+    if length is not None and array.size != length:
+        raise MeasurementError(f"{name}: expected {length} values, got {array.size}")
+    if array.size and not np.all(np.isfinite(array)):
+        bad = int(np.flatnonzero(~np.isfinite(array))[0])
+        raise MeasurementError(f"{name}: value {bad} is not finite")
+    return array
+
+
+def transfer(vod):
+    """Span, end-point DNL and INL, mid-code offset and gain error of a 256-code sweep of Vod."""
+    vod = _finite("Vod", vod, CODES)
+    span = vod[-1] - vod[0]
+    if span <= 0:
+        raise MeasurementError(f"Vod(255) - Vod(0) = {span:.6g} V: the transfer is inverted or flat")
+    lsb = span / (CODES - 1)
+    codes = np.arange(CODES)
+    dnl = np.diff(vod) / lsb - 1
+    inl = (vod - (vod[0] + lsb * codes)) / lsb
+    return {
+        "span_v": span,
+        "dnl_max_lsb": float(np.max(np.abs(dnl))),
+        "inl_max_lsb": float(np.max(np.abs(inl))),
+        "dnl_worst_code": int(np.argmax(np.abs(dnl))) + 1,
+        "inl_worst_code": int(np.argmax(np.abs(inl))),
+        "offset_lsb": mid_code_offset(vod[MID_CODE]),
+        "gain_error_pct": gain_error(vod[0], vod[-1]),
+        "dnl": dnl,
+        "inl": inl,
+    }
+
+
+def mid_code_offset(vod_mid):
+    """Offset at code 128, in LSB: the ideal Vod there is half an LSB."""
+    value = float(vod_mid)
+    if not math.isfinite(value):
+        raise MeasurementError("Vod(128) is not finite")
+    return (value - LSB_V / 2) / LSB_V
+
+
+def gain_error(vod_zero, vod_full):
+    """Gain error of the span from code 0 to 255, in percent."""
+    low, high = float(vod_zero), float(vod_full)
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise MeasurementError("Vod(0) or Vod(255) is not finite")
+    return (high - low - IDEAL_SPAN_V) / IDEAL_SPAN_V * 100
+
+
+def common_mode_range(voc):
+    """Lowest and highest output common mode over a sweep."""
+    voc = _finite("Voc", voc)
+    if voc.size == 0:
+        raise MeasurementError("Voc: no values")
+    return float(np.min(voc)), float(np.max(voc))
+
+
+def _window(time, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.4g} s to {stop:.4g} s lies outside the data ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    return (time >= start) & (time <= stop)
+
+
+def _waveform(time, value):
+    time = _finite("time", time)
+    value = _finite("value", value, time.size)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise at every sample")
+    return time, value
+
+
+def settling_time(time, value, edge, window, final_span=100e-9, tolerance=LSB_V / 2):
+    """Time from the edge to the last exit from final +- tolerance, final being the mean of the last final_span of the window.
+
+    A waveform still outside the band at the end of the window gives the window length.
+    """
+    time, value = _waveform(time, value)
+    end = edge + window
+    inside = _window(time, edge, end)
+    tail = _window(time, end - final_span, end)
+    final = float(np.mean(value[tail]))
+    times, error = time[inside], np.abs(value[inside] - final)
+    outside = np.flatnonzero(error > tolerance)
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last == times.size - 1:
+        return window, final
+    # linear interpolation to the band edge
+    before, after = error[last], error[last + 1]
+    share = (before - tolerance) / (before - after)
+    return float(times[last] + share * (times[last + 1] - times[last]) - edge), final
+
+
+def excursion(time, value, start, stop):
+    """Largest move of a waveform from its value at start, within start to stop."""
+    time, value = _waveform(time, value)
+    inside = _window(time, start, stop)
+    reference = float(np.interp(start, time, value))
+    return float(np.max(np.abs(value[inside] - reference)))
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which a waveform crosses a level in one direction, linearly interpolated."""
+    time, value = _waveform(time, value)
+    above = value > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])

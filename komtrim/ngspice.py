@@ -1,0 +1,45 @@
+"""Batch ngspice runs and the 'name = value' lines that they print."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.I)
+FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|transient op", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or printed less than was asked for."""
+
+
+def run(deck, folder, name, wanted, minutes=20):
+    """Run a deck in a folder and return the values printed under the wanted names."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited {done.returncode}, see {log}")
+    if match := FATAL.search(text):
+        raise SimulationError(f"{path}: '{match[0].strip()}' in {log}")
+    values = {}
+    for line in text.splitlines():
+        if match := VALUE.match(line):
+            values[match[1].lower()] = float(match[2])
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise SimulationError(f"{path}: no value for {', '.join(missing)} in {log}")
+    bad = [key for key in wanted if not math.isfinite(values[key])]
+    if bad:
+        raise SimulationError(f"{path}: {', '.join(bad)} not finite in {log}")
+    return {key: values[key] for key in wanted}

@@ -1,0 +1,142 @@
+"""Figures from the waveforms that the benches write, printed as 'name = value'.
+
+Usage: python3 -m komtrim.post BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. A file that is missing, short or garbled exits non-zero.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import LSB_V, MeasurementError
+
+# step bench timing, as its PWL and pulse sources set it
+CLOCK_PERIOD = 250e-9
+STEPS = ((1000.1e-9, 1125.1e-9), (3000.1e-9, 3125.1e-9))
+STEP_WINDOW = 2e-6
+# start-up bands: Vod to half an LSB, Voc to 10 mV
+VOC_BAND_V = 0.010
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    with path.open() as text:
+        names = text.readline().split()
+        try:
+            rows = np.loadtxt(text, ndmin=2)
+        except ValueError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+    if not names or rows.shape[0] == 0 or rows.shape[1] != len(names):
+        raise MeasurementError(f"{path}: {len(names)} names for rows of {rows.shape[1] if rows.size else 0} values")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key == name or key.endswith(f"({name})"):
+            return values
+    raise MeasurementError(f"no column {name} among {sorted(table)}")
+
+
+def dcsweep(folder):
+    table = read_table(folder / "dcsweep.txt")
+    outp, outn = column(table, "outp"), column(table, "outn")
+    codes = table[next(iter(table))]
+    if codes.size != measure.CODES or np.any(np.abs(codes - np.arange(measure.CODES)) > 1e-6):
+        raise MeasurementError("the sweep does not hold codes 0 to 255 in order")
+    figures = measure.transfer(outp - outn)
+    low, high = measure.common_mode_range((outp + outn) / 2)
+    return {
+        "span_v": figures["span_v"],
+        "dnl_max_lsb": figures["dnl_max_lsb"],
+        "inl_max_lsb": figures["inl_max_lsb"],
+        "vocm_min_v": low,
+        "vocm_max_v": high,
+        "offset_lsb": figures["offset_lsb"],
+    }
+
+
+def step(folder):
+    table = read_table(folder / "step.txt")
+    time = table[next(iter(table))]
+    vod = column(table, "outp") - column(table, "outn")
+    clock = column(table, "clk")
+    sums = [column(table, "xdut.xanalog.sump"), column(table, "xdut.xanalog.sumn")]
+    high = float(np.max(clock))
+    rising = measure.crossings(time, clock, high / 2, rising=True)
+    falling = measure.crossings(time, clock, high / 2, rising=False)
+
+    settle, dip, early = [], [], []
+    for register, apply in STEPS:
+        # the edges must be where the sources put them
+        for edges, wanted in ((rising, register), (falling, apply)):
+            if edges.size == 0 or np.min(np.abs(edges - wanted)) > 2e-9:
+                raise MeasurementError(f"no CLK edge near {wanted * 1e9:.1f} ns")
+        value, final = measure.settling_time(time, vod, apply, STEP_WINDOW)
+        settle.append(value)
+        dip += [measure.excursion(time, node, apply, apply + STEP_WINDOW) for node in sums]
+        early.append(measure.excursion(time, vod, register, apply))
+    return {
+        "settle_ns": max(settle) * 1e9,
+        "settle_rise_ns": settle[0] * 1e9,
+        "settle_fall_ns": settle[1] * 1e9,
+        "sum_dip_mv": max(dip) * 1e3,
+        "early_mv": max(early) * 1e3,
+    }
+
+
+def _recovery(table, edge):
+    time = table[next(iter(table))]
+    outp, outn = column(table, "outp"), column(table, "outn")
+    window = time[-1] - edge
+    vod, final_vod = measure.settling_time(time, outp - outn, edge, window, tolerance=LSB_V / 2)
+    voc, final_voc = measure.settling_time(time, (outp + outn) / 2, edge, window, tolerance=VOC_BAND_V)
+    return max(vod, voc), final_vod, final_voc
+
+
+def startup(folder):
+    table = read_table(folder / "startup.txt")
+    time, supply = table[next(iter(table))], column(table, "vdd")
+    rising = measure.crossings(time, supply, 0.9 * float(np.max(supply)), rising=True)
+    if rising.size == 0:
+        raise MeasurementError("VDD never reaches 90 %")
+    settle, vod, voc = _recovery(table, float(rising[0]))
+    return {"startup_us": settle * 1e6, "reset_vod_v": vod, "startup_voc_v": voc}
+
+
+def highstart(folder):
+    table = read_table(folder / "highstart.txt")
+    settle, vod, voc = _recovery(table, float(table[next(iter(table))][0]))
+    return {"highstart_us": settle * 1e6, "highstart_vod_v": vod, "highstart_voc_v": voc}
+
+
+BENCHES = {"dcsweep": dcsweep, "step": step, "startup": startup, "highstart": highstart}
+
+
+def main(arguments):
+    if not 1 <= len(arguments) <= 2 or arguments[0] not in BENCHES:
+        print(__doc__, file=sys.stderr)
+        return 2
+    name = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not name or not Path(name).is_dir():
+        print(f"post: no folder {name}", file=sys.stderr)
+        return 2
+    folder = Path(name)
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasurementError as error:
+        print(f"post {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
