@@ -8,9 +8,13 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/komtrim_%.spice)
 # xschem writes no parameter defaults on a top-level .subckt line
 PARAMS_komtrim_csc := units=1
 
-.PHONY: all setup schematics logic array demo test signoff clean
+.PHONY: all setup schematics schematic-sources logic array demo test signoff clean
 
-all: schematics logic array
+all: schematic-sources schematics logic array
+
+# the committed schematics must be what their scripts type
+schematic-sources:
+	$(PYTHON) xschem/gen/check.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

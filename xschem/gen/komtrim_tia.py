@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+from schematic import RESISTOR_UNIT_L, Schematic
+
+LVT = "pfet_01v8_lvt"
+PMOS = "pfet_01v8"
+NMOS = "nfet_01v8"
+NLVT = "nfet_01v8_lvt"
+NVT = "nfet_03v3_nvt"
+
+sch = Schematic("komtrim_tia")
+for kind, net in (("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "SUMP"), ("iopin", "SUMN"),
+                  ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "VCM"), ("iopin", "IB_TIA")):
+    sch.port(kind, net)
+
+sch.section("bias and tails")
+sch.mos(LVT, "MPB", 8, 1, "IB_TIA", "IB_TIA", "VDD", "VDD", "diode for ib_tia, 10 ua a unit at vov near 0.2 v", mult=2)
+sch.mos(LVT, "MT1", 8, 1, "S1", "IB_TIA", "VDD", "VDD", "split tail 30 ua, l=1 like the diode", mult=3)
+sch.mos(LVT, "MT2", 8, 1, "S2", "IB_TIA", "VDD", "VDD", "split tail 30 ua", mult=3)
+sch.mos(LVT, "MT3", 8, 1, "S3", "IB_TIA", "VDD", "VDD", "replica tail, same vsd as mt1 and mt2", mult=3)
+
+sch.section("input pair")
+sch.mos(LVT, "M1", 40, 1, "X1", "SUMP", "S1", "S1", "lvt pair for summing nodes near 0.6 v, l=1 for gain")
+sch.mos(LVT, "M2", 40, 1, "X2", "SUMN", "S2", "S2", "lvt pair")
+sch.resistor("RS1", RESISTOR_UNIT_L, "S1", "S2", "VSS",
+             "one unit between the split tails lowers gm1 so the cm loop keeps up")
+sch.mos(LVT, "M3A", 20, 1, "VG", "SUMP", "S3", "S3", "replica of the pair at its current density")
+sch.mos(LVT, "M3B", 20, 1, "VG", "SUMN", "S3", "S3", "replica half")
+
+sch.section("cmfb diode and first-stage loads")
+sch.mos(NLVT, "MD", 16, 4, "VG", "VG", "SN", "VSS", "cmfb diode, l=4 and w=16 put its vds within 10 mv of the loads")
+sch.mos(NLVT, "ML1", 16, 4, "X1", "VG", "R1", "VSS", "first-stage load, copies md")
+sch.mos(NLVT, "ML2", 16, 4, "X2", "VG", "R2", "VSS", "first-stage load, copies md")
+
+sch.section("triode sense and reference strings")
+sch.mos(NVT, "MSP1", 0.42, 0.9, "SN", "GP", "SP", "VSS", "sense string, stays in triode down to 0.55 v outputs", mult=5)
+sch.mos(NVT, "MSP2", 0.42, 0.9, "SP", "GP", "VSS", "VSS", "lower half, same size as msp1", mult=5)
+sch.mos(NVT, "MSN1", 0.42, 0.9, "SN", "GN", "SM", "VSS", "sense string on the minus tap", mult=5)
+sch.mos(NVT, "MSN2", 0.42, 0.9, "SM", "GN", "VSS", "VSS", "lower half, same size as msn1", mult=5)
+sch.mos(NVT, "MR1A", 0.42, 0.9, "R1", "VCM", "RA", "VSS",
+        "reference string on vcm, as wide as both sense strings together", mult=10)
+sch.mos(NVT, "MR1B", 0.42, 0.9, "RA", "VCM", "VSS", "VSS", "lower half, same size as mr1a", mult=10)
+sch.mos(NVT, "MR2A", 0.42, 0.9, "R2", "VCM", "RB", "VSS", "reference string on vcm", mult=10)
+sch.mos(NVT, "MR2B", 0.42, 0.9, "RB", "VCM", "VSS", "VSS", "lower half, same size as mr2a", mult=10)
+
+sch.section("sense taps")
+taps = ["OUTP", "TP1", "TP2", "GP", "TM", "GN", "TN2", "TN1", "OUTN"]
+for i in range(8):
+    reason = "tap string, the sense gates at 3/8 and 5/8 see a quarter of vod" if i == 0 else "tap string unit"
+    sch.resistor("RT%d" % (i + 1), RESISTOR_UNIT_L, taps[i], taps[i + 1], "VSS", reason)
+
+sch.section("second stage")
+sch.mos(LVT, "MP1", 8, 1, "OUTN", "IB_TIA", "VDD", "VDD", "300 ua source, l=1 like the diode", mult=30)
+sch.mos(LVT, "MP2", 8, 1, "OUTP", "IB_TIA", "VDD", "VDD", "300 ua source", mult=30)
+sch.mos(NMOS, "MN1", 30, 0.5, "OUTN", "X1", "VSS", "VSS", "driver, small gate keeps the second pole high")
+sch.mos(NMOS, "MN2", 30, 0.5, "OUTP", "X2", "VSS", "VSS", "driver")
+sch.mim("CC1", 16, 16, "Z1", "OUTN", "miller cap, 0.53 pf")
+sch.mim("CC2", 16, 16, "Z2", "OUTP", "miller cap")
+sch.resistor("RZ1", 18, "X1", "Z1", "VSS", "nulling resistor, 4.4 kohm puts the zero near the second pole")
+sch.resistor("RZ2", 18, "X2", "Z2", "VSS", "nulling resistor")
+
+sch.section("feedback")
+sch.resistor("RF1", RESISTOR_UNIT_L, "OUTP", "SUMP", "VSS", "one unit, sets the lsb")
+sch.resistor("RF2", RESISTOR_UNIT_L, "OUTN", "SUMN", "VSS", "one unit")
+sch.mim("CF1", 25, 25, "SUMP", "OUTP", "5.2 pf, rf*cf near 25 ns holds the summing node in a step", mf=4)
+sch.mim("CF2", 25, 25, "SUMN", "OUTN", "rf*cf near 25 ns", mf=4)
+
+sch.section("way out of both outputs high")
+sch.mos(LVT, "MK1", 4, 0.5, "K", "GP", "VDD", "VDD", "detector, holds k at vdd unless both taps sit near vdd")
+sch.mos(LVT, "MK2", 4, 0.5, "K", "GN", "VDD", "VDD", "detector")
+sch.mos(NMOS, "MKS", 1, 20, "K", "VDD", "VSS", "VSS", "weak pull-down of k, w=1 since narrow long devices misbehave hot")
+sch.mos(PMOS, "MKP1", 1, 1, "X1", "K", "VDD", "VDD", "kick into x1 while k is low")
+sch.mos(PMOS, "MKP2", 1, 1, "X2", "K", "VDD", "VDD", "kick into x2")
+
+sch.section("wire load")
+sch.wire_load("CW1", "20f", "SUMP")
+sch.wire_load("CW2", "20f", "SUMN")
+sch.wire_load("CW3", "30f", "OUTP")
+sch.wire_load("CW4", "30f", "OUTN")
+sch.wire_load("CW5", "10f", "X1")
+sch.wire_load("CW6", "10f", "X2")
+
+sch.note("cmfb sign chain: voc up, sense strings conduct more, sn and vg fall,\n"
+         "ml1 and ml2 sink less, x1 and x2 rise, mn1 and mn2 sink more, voc falls")
+sch.note("benches/loop.sp opens rf1, rf2, cf1, cf2, rt1 and rt8 for ac by name, so keep these names")
+
+sch.write()
