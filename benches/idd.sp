@@ -29,6 +29,5 @@ cloadn OUTN 0 2p
 .save i(vdd) v(OUTP) v(OUTN)
 .tran 0.5n 2500n
 .meas tran idd_a avg i(vdd) from=1500n to=2500n
-.meas tran vod_v find v(OUTP,OUTN) at=2500n
 .meas tran idd_ma param='-1000*idd_a'
 .end

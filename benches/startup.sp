@@ -51,11 +51,14 @@ xdut VDD 0 VREF CLK RST_N
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
+* the longest step scales with the ramp, so the 1 ms ramp stays affordable
+.tran {ramp/2000} {ramp+14u} 0 {ramp/2000} uic
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(VDD) v(OUTP) v(OUTN)
-tran 1n {ramp+14u} uic
+run
 wrdata startup.txt v(VDD) v(OUTP) v(OUTN)
 .endc
 .end
