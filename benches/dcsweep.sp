@@ -3,14 +3,18 @@
 .param vdd=1.8
 .include harness.inc
 
-* tight tolerances, or a point that needed gmin stepping reads as INL
-.option klu reltol=1e-5 abstol=1e-14
+* The code steps every 3 us and each step is solved warm from the last one. With the kit's
+* ngspice setting (ngbehavior=hsa) a .dc sweep re-solves every point from a cold start, which
+* this circuit needs gmin stepping for. Backward Euler with 1 us steps, long against every time
+* constant here, makes each sample the operating point of its code within the tolerance.
+bcode code 0 v={min(255, floor(time/3u))}
+.option klu reltol=1e-5 method=gear maxord=1 trtol=1e9
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(OUTP) v(OUTN)
-dc vcode 0 255 1
-wrdata dcsweep.txt v(OUTP) v(OUTN)
+save v(code) v(OUTP) v(OUTN)
+tran 1u 768u 0 1u
+wrdata dcsweep.txt v(code) v(OUTP) v(OUTN)
 .endc
 .end

@@ -1,7 +1,9 @@
 * komtrim_analog with the reference, CLK low (latches transparent), reset released, 2 pF loads
+* the deck drives node code
 
 .include ../spice/komtrim_analog.spice
-.include pins.inc
+.include trims.inc
+.include codes.inc
 
 vdd VDD 0 {vdd}
 vref vref_s 0 0.6

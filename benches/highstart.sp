@@ -2,6 +2,7 @@
 
 .param vdd=1.8
 .include harness.inc
+vcode code 0 128
 .ic v(OUTP)={vdd} v(OUTN)={vdd}
 
 .control

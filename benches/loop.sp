@@ -2,6 +2,7 @@
 
 .param vdd=1.8
 .include harness.inc
+vcode code 0 128
 
 * probes at both outputs
 * Rf, Cf and the first unit of the tap string are opened for ac inside the tia and rebuilt here

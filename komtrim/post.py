@@ -20,6 +20,9 @@ STEPS = ((1000.1e-9, 1125.1e-9), (3000.1e-9, 3125.1e-9))
 STEP_WINDOW = 2e-6
 # start-up bands: Vod to half an LSB, Voc to 10 mV
 VOC_BAND_V = 0.010
+# the code staircase of the dc sweep, and how still its last two samples of a code must be
+SWEEP_STEP = 3e-6
+SWEEP_STILL_V = 0.01 * LSB_V
 
 
 def read_table(path):
@@ -44,12 +47,25 @@ def column(table, name):
     raise MeasurementError(f"no column {name} among {sorted(table)}")
 
 
+def staircase(time, code, *waves):
+    """The last sample of each code, after checking that it no longer moves."""
+    picked = [[] for _ in waves]
+    for value in range(measure.CODES):
+        index = np.flatnonzero((np.abs(code - value) < 1e-6) & (time <= (value + 1) * SWEEP_STEP))
+        if index.size < 2:
+            raise MeasurementError(f"code {value}: fewer than two samples")
+        for wave, out in zip(waves, picked):
+            last, before = wave[index[-1]], wave[index[-2]]
+            if abs(last - before) > SWEEP_STILL_V:
+                raise MeasurementError(f"code {value}: still moving by {abs(last - before) * 1e6:.1f} uV")
+            out.append(last)
+    return [np.array(out) for out in picked]
+
+
 def dcsweep(folder):
     table = read_table(folder / "dcsweep.txt")
-    outp, outn = column(table, "outp"), column(table, "outn")
-    codes = table[next(iter(table))]
-    if codes.size != measure.CODES or np.any(np.abs(codes - np.arange(measure.CODES)) > 1e-6):
-        raise MeasurementError("the sweep does not hold codes 0 to 255 in order")
+    time = table[next(iter(table))]
+    outp, outn = staircase(time, column(table, "code"), column(table, "outp"), column(table, "outn"))
     figures = measure.transfer(outp - outn)
     low, high = measure.common_mode_range((outp + outn) / 2)
     return {

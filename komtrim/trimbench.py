@@ -43,7 +43,7 @@ class AnalogTarget:
         header = re.sub(r"(?im)^\.temp\s.*$", f".temp {self.temp}", self.header)
         lines = [f"* trim reading {self.runs}", header, f".include {self.netlist}",
                  f".param vdd={self.vdd}", f".include {ROOT}/benches/harness.inc",
-                 f".param gtrim={self.gtrim} otrim={self.otrim} code=0",
+                 f".param gtrim={self.gtrim} otrim={self.otrim}", "vcode code 0 0",
                  ".control", "set num_threads=1"]
         for code in CODES:
             lines += [f"alter vcode {code}", "op", f"let vod_{code} = v(outp) - v(outn)", f"print vod_{code}"]

@@ -12,10 +12,22 @@ def write(path, names, columns):
         np.savetxt(text, rows)
 
 
+def sweep_file(folder, vod, common, settle=0.0, codes=256):
+    """The staircase that the dc sweep deck writes: three samples a code, the first one unsettled."""
+    time, code, outp, outn = [], [], [], []
+    for value in range(codes):
+        for step, error in ((1, settle * 10), (2, settle), (3, 0.0)):
+            time.append((value + step / 3) * 3e-6 - (1e-9 if step == 3 else 0))
+            code.append(value)
+            common_value = common[value] if np.ndim(common) else common
+            outp.append(common_value + vod[value] / 2 + error)
+            outn.append(common_value - vod[value] / 2)
+    write(folder / "dcsweep.txt", ["time", "v(code)", "v(outp)", "v(outn)"], [time, code, outp, outn])
+
+
 def ideal_sweep(folder, gain=1.0, common=0.9):
     codes = np.arange(256.0)
-    vod = gain * (codes - 127.5) * LSB_V
-    write(folder / "dcsweep.txt", ["v-sweep", "v(outp)", "v(outn)"], [codes, common + vod / 2, common - vod / 2])
+    sweep_file(folder, gain * (codes - 127.5) * LSB_V, common)
 
 
 def test_dcsweep_figures(tmp_path):
@@ -31,7 +43,7 @@ def test_dcsweep_common_mode_extremes_either_order(tmp_path):
     codes = np.arange(256.0)
     vod = (codes - 127.5) * LSB_V
     for common in (0.9 + 0.01 * np.sin(codes / 40), 0.9 - 0.01 * np.sin(codes / 40)):
-        write(tmp_path / "dcsweep.txt", ["v-sweep", "v(outp)", "v(outn)"], [codes, common + vod / 2, common - vod / 2])
+        sweep_file(tmp_path, vod, common)
         figures = post.dcsweep(tmp_path)
         assert figures["vocm_min_v"] == pytest.approx(common.min())
         assert figures["vocm_max_v"] == pytest.approx(common.max())
@@ -40,7 +52,7 @@ def test_dcsweep_common_mode_extremes_either_order(tmp_path):
 def test_dcsweep_swapped_outputs_fail(tmp_path):
     codes = np.arange(256.0)
     vod = (codes - 127.5) * LSB_V
-    write(tmp_path / "dcsweep.txt", ["v-sweep", "v(outp)", "v(outn)"], [codes, 0.9 - vod / 2, 0.9 + vod / 2])
+    sweep_file(tmp_path, -vod, 0.9)
     with pytest.raises(MeasurementError, match="inverted"):
         post.dcsweep(tmp_path)
 
@@ -48,13 +60,21 @@ def test_dcsweep_swapped_outputs_fail(tmp_path):
 def test_dcsweep_short_or_missing(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         post.dcsweep(tmp_path)
-    codes = np.arange(200.0)
-    write(tmp_path / "dcsweep.txt", ["v-sweep", "v(outp)", "v(outn)"], [codes, codes, codes])
-    with pytest.raises(MeasurementError, match="codes 0 to 255"):
+    sweep_file(tmp_path, np.zeros(256), 0.9, codes=200)
+    with pytest.raises(MeasurementError, match="code 200"):
         post.dcsweep(tmp_path)
-    (tmp_path / "dcsweep.txt").write_text("v-sweep v(outp) v(outn)\n0 0.9 garbled\n")
+    (tmp_path / "dcsweep.txt").write_text("time v(code) v(outp) v(outn)\n0 0 0.9 garbled\n")
     with pytest.raises(MeasurementError):
         post.dcsweep(tmp_path)
+
+
+def test_dcsweep_unsettled_code_fails(tmp_path):
+    codes = np.arange(256.0)
+    sweep_file(tmp_path, (codes - 127.5) * LSB_V, 0.9, settle=0.2 * LSB_V)
+    with pytest.raises(MeasurementError, match="still moving"):
+        post.dcsweep(tmp_path)
+    sweep_file(tmp_path, (codes - 127.5) * LSB_V, 0.9, settle=0.001 * LSB_V)
+    assert post.dcsweep(tmp_path)["dnl_max_lsb"] < 1e-6
 
 
 def step_waves(tau=20e-9, early=0.0, dip=0.05):

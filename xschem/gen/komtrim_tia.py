@@ -2,7 +2,6 @@
 from schematic import RESISTOR_UNIT_L, Schematic
 
 LVT = "pfet_01v8_lvt"
-PMOS = "pfet_01v8"
 NMOS = "nfet_01v8"
 NLVT = "nfet_01v8_lvt"
 NVT = "nfet_03v3_nvt"
@@ -65,11 +64,8 @@ sch.mim("CF1", 25, 25, "SUMP", "OUTP", "5.2 pf, rf*cf near 25 ns holds the summi
 sch.mim("CF2", 25, 25, "SUMN", "OUTN", "rf*cf near 25 ns", mf=4)
 
 sch.section("way out of both outputs high")
-sch.mos(LVT, "MK1", 4, 0.5, "K", "GP", "VDD", "VDD", "detector, holds k at vdd unless both taps sit near vdd")
-sch.mos(LVT, "MK2", 4, 0.5, "K", "GN", "VDD", "VDD", "detector")
-sch.mos(NMOS, "MKS", 1, 20, "K", "VDD", "VSS", "VSS", "weak pull-down of k, w=1 since narrow long devices misbehave hot")
-sch.mos(PMOS, "MKP1", 1, 1, "X1", "K", "VDD", "VDD", "kick into x1 while k is low")
-sch.mos(PMOS, "MKP2", 1, 1, "X2", "K", "VDD", "VDD", "kick into x2")
+sch.mos(NMOS, "MF1", 1, 1, "VDD", "GN", "X1", "VSS", "follower on the far tap lifts x1 when gn nears vdd, off in normal swing")
+sch.mos(NMOS, "MF2", 1, 1, "VDD", "GP", "X2", "VSS", "follower lifts x2 when gp nears vdd")
 
 sch.section("wire load")
 sch.wire_load("CW1", "20f", "SUMP")

@@ -1,4 +1,0 @@
-* every static pin of the analog part from params
-
-.include codes.inc
-.include trims.inc

@@ -2,4 +2,8 @@
 
 Without an escape path the TIA has a second stable state. Started with both outputs at 1.8 V (tt, 27 C, ideal code-128 currents into the summing nodes), the outputs were still at 1.77 V after 3 us. The summing nodes sit near 1.47 V in that state, so the PMOS input pair and its replica are off, the CMFB diode gets no current and X1 and X2 stay low with the drivers off.
 
-The fix is a detector on the sense taps. MK1 and MK2 hold node K at VDD whenever either tap is more than about 0.5 V below VDD, which covers every code and trim in normal operation. With both taps near VDD only the weak pull-down MKS acts, K falls and MKP1 and MKP2 pull X1 and X2 up, so the drivers pull the outputs down until the input pair takes over. In runs of the same kind the output common mode is back below 0.95 V within 46 ns at tt and 134 ns at ss, -40 C, 1.62 V, and the whole analog part released from both outputs at VDD settles to within 5 mV of its final Voc by 200 ns at tt. In normal operation MKP1 and MKP2 leak less than 0.1 pA (tt, ss cold, ff hot), so Voc and the transfer are unchanged. MKS costs about 7 uA.
+The way out is a pair of source followers from VDD into the first-stage outputs. MF2 has its gate on the tap GP and its source on X2, which drives OUTP, and MF1 does the same from GN into X1. When an output side rises towards VDD its tap lifts the follower's gate, the follower pulls its X node up and the driver pulls that output down. In normal operation the tap sits at most about 0.25 V above X, so the followers stay well below threshold, with the body effect of the X node raising it further. At code 255 with ideal code currents the larger of the two followers carries 0.18 pA at tt, 27 C, 23 pA at ss, 125 C, 1.62 V, 53 pA at tt, 125 C and 0.13 nA at ff, 125 C, 1.98 V, which is far below anything visible in Voc or in the transfer.
+
+Released from both outputs at VDD (`benches/highstart.sp`), the whole analog part brings Voc below 0.95 V within 12 ns and to within 5 mV of its final 0.899 V by 124 ns at tt. At ss, -40 C, 1.62 V it is below 0.95 V after 96 ns and within 5 mV of its final 0.901 V by 196 ns. The followers draw no static current.
+
+An earlier version used a detector node K, held at VDD by two PMOS devices on the taps and pulled down by a weak long NMOS, with two PMOS devices from K into X1 and X2. It worked, but cost about 7 uA and made the operating point of the tia fail to converge from the initial values, which is described in `dc_sweep_cold_start.md`.
