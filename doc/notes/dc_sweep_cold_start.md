@@ -44,3 +44,7 @@ The sweep is also slow without `hsa`. Under `kiss`, a 256-code sweep of the full
 ## Status
 
 Only the tia has changed. For a sweep that converges at every point under `hsa`, the v2i still needs a sense path that converges from the initial values, and the combined failures of the tia with the otrim block and with the array remain to be found. Nodesets are not enough on their own: on the full `komtrim_analog` at code 128, nodesets on the bias, reference, summing, output and tia internal nodes still left the cold `op` failing after 376 iterations. Nodesets on the v2i string and mux nodes were not tried. Every circuit change must keep `benches/highstart.sp` and `benches/startup.sp` passing.
+
+## What the sweep bench does instead
+
+`benches/dcsweep.sp` steps the code in time rather than with `.dc`: a source sets node code to floor(t / 3 us), and a transient with backward Euler (`method=gear maxord=1`), steps of 1 us and no truncation-error control (`trtol=1e9`) solves each step warm from the previous one. A step of 1 us is long against every time constant of the analog part (the slowest, the VCM filter, is about 75 ns), so after three steps at one code the sample is the operating point of that code, and where Newton fails after a code change the solver shortens the step and the capacitors carry it over. `komtrim/post.py` takes the last sample of each code and fails the run if it still differs from the one before by more than 0.01 LSB. At tt the 256 codes take 107 s, against about 15 minutes for the `.dc` sweep. Codes 3 and 15 agree with cold operating points of the same netlist to 0.1 uV.
