@@ -24,140 +24,140 @@ corner unless the row says otherwise.
      - Sense pair under a fixed-current diode, reference devices under the loads; sign chain
        written beside the devices in the tia schematic.
      - loop (pm_cm), dcsweep (vocm_low, vocm_high)
-     - STATUS1
+     - Sign right at tt: pm_cm 80.2 deg, Voc 0.8986 to 0.9009 V over codes and trims. Corners: see signoff/pending.
    * - 2
      - Second stable state. At ss, -40 C, both outputs near VDD put the summing nodes near
        1.3 V, the PMOS pair is off and a CM loop through the first stage cannot act.
      - serious
      - A path that pulls the outputs down while Voc is high, independent of the first stage.
      - highstart (row highstart), startup
-     - STATUS2
+     - Open. highstart recovers in 0.18 us at tt, but at ss_cold the dc sweep settles into a state with both outputs at 1.3 to 1.55 V from code 68 on, so a second operating point remains there. Listed in signoff/pending.
    * - 3
      - CM loop speed. CMFB on 20 uA of first-stage current gives a CM unity gain of 0.5 to 3 MHz.
      - serious
      - CM unity gain of 2 MHz or more budgeted; ugf_ratio stays a stretch row.
      - loop (ugf_cm_mhz, ugf_ratio)
-     - STATUS3
+     - ugf_cm 3.9 MHz at tt; ugf_ratio 0.076 (stretch, unmet).
    * - 4
      - I_REF against supply. A PMOS mirror with unequal V_SD moves I_REF by 0.9 % between 1.62
        and 1.98 V.
      - serious
      - PMOS pass device with a matched copy whose drain is held at the string-top voltage.
      - trim (gain_error at 1.62 and 1.98 V), vi_loop (iref_ua)
-     - STATUS4
+     - I_REF moves 0.007 % per 100 mV at tt (block run). Trimmed gain error at tt, 1.8 V: -0.09 % at -40 C and -0.53 % at 125 C.
    * - 5
      - Reference follower headroom. An NMOS follower needs a gate above the op-amp's reach at
        ss, -40 C, GTRIM 31.
      - serious
      - PMOS pass device in v2i; the vcmref op-amp drives its string directly.
      - vi_loop and startup at ss_cold
-     - STATUS5
+     - Pass gate 0.37 V above its driver's V_DSAT at ss, -40 C, GTRIM 31 (block run); vi_loop pm 81.7 deg at tt.
    * - 6
      - Output stage and slew. With 180 uA second-stage loads the driver keeps 37 uA at code 255
        with full offset trim, and a 0.6 V swing takes up to 110 ns.
      - serious
      - Second stage 2 x 300 uA, each side keeping at least its largest Rf current.
      - step (settle), loop at code 255 with the trim extremes (pm_dm)
-     - STATUS6
+     - settle 145.1 ns and pm_dm 90.1 to 91.2 deg over the trim extremes at tt.
    * - 7
      - CMFB sense device out of triode. An lvt sense device leaves triode at outputs of 0.55 V
        at ss, -40 C.
      - serious
      - nfet_03v3_nvt sense and reference devices.
      - dcsweep (vocm rows at every corner and trim extreme)
-     - STATUS7
+     - vocm within 0.892 to 0.901 V at tt, ss_hot and ss_hot_rlow over all trims; ss_cold and ff_cold sweeps do not complete (signoff/pending). Under mismatch at tt Voc spreads from 0.82 to 0.96 V, which no row judges yet.
    * - 8
      - Array headroom at the wrong corner. Overdrive grows hot and with low resistors, so a stack
        sized at ss, -40 C needs 0.78 V at ss, 125 C, res low.
      - serious
      - Stack budgeted at ss, 125 C, res low, GTRIM 31, otrim 31; corner ss_hot_rlow.
      - dcsweep at ss_hot_rlow (function_span, dnl, inl, vocm rows), row gain_error_rlow
-     - STATUS8
+     - At ss_hot_rlow: span 1.1875 V, DNL 0.0016 LSB, INL 0.042 LSB worst over the trims.
    * - 9
      - Trim extremes never run. At GTRIM 31, otrim 31 the outputs reach 0.552 and 1.248 V.
      - serious
      - vocm and phase-margin rows run at GTRIM 0, 16, 31 with otrim -31, 0, 31.
      - dcsweep and loop at every trim combination
-     - STATUS9
+     - dcsweep and loop run at all nine trim combinations.
    * - 10
      - CI time. A 256-code clocked transient is 14 to 34 minutes a run.
      - serious
      - Warm-started DC sweep of the analog part with the latches transparent; operating points
        for the trim readings; transients only for step, supply current and the model.
      - the CI log's time per bench
-     - STATUS10
+     - The .dc sweep re-solves every point from a cold start under the kit's ngspice setting (about 15 minutes a sweep). The sweep is now a warm-started staircase of 107 s at tt (doc/notes/dc_sweep_cold_start.md). The ff_cold sweeps still do not finish, and the whole run is longer than the 30 minutes aimed at.
    * - 11
      - Reset. RST_N cleared only the code register, so the driver latches powered up at random.
      - serious
      - RST_N forces every driver latch to the code-0 side.
      - startup with CLK held high and RST_N low during the ramp (row power_up_code)
-     - STATUS11
+     - Vod after power-up with CLK high -0.5955 V at tt (row power_up_code).
    * - 12
      - Switch overlap. A driver crossing at 65 % leaves both switches off for part of each edge.
      - minor
      - Overlapping driver outputs, lvt switches.
      - step (settle, sum_dip_mv)
-     - STATUS12
+     - Overlap 120 to 162 ps at the corners run (block run); sum_dip_mv 74 at tt.
    * - 13
      - Resistor heads. Narrow units have 12.6 % head resistance with its own drift.
      - minor
      - res_high_po_1p41 units (head about 6 % of a unit).
      - trim (gain_error across temperature)
-     - STATUS13
+     - Units are res_high_po_1p41, heads about 6 % of a unit.
    * - 14
      - Trim segments below the nominal tap make R_tap(16) other than 16 units.
      - minor
      - R_tap(16) is exactly 16 units; the segments lie below it.
      - vi_loop (iref_ua), function_tt
-     - STATUS14
+     - R_tap(16) within 0.002 % of 16 units at tt (block run); span 1.19104 V at tt.
    * - 15
      - Budget arithmetic. The supply items added to 0.58 mA, not 0.9 mA.
      - minor
      - Supply table corrected.
      - idd
-     - STATUS15
+     - idd 0.819 mA at tt.
    * - 16
      - Summing-node excursion. Nothing holds the summing nodes during slewing.
      - minor
      - The step bench prints sum_dip_mv, held to 100 mV by the row sum_excursion.
      - step (row sum_excursion)
-     - STATUS16
+     - 74 mV at tt.
    * - 17
      - Latch hold. If CLK reaches the latches later than clk-to-q plus the decoder, a code passes
        half a clock early.
      - minor
      - Clock-skew budget; two matched buffer stages on the binary lines; row latch_hold.
      - step (row latch_hold)
-     - STATUS17
+     - early_mv 0.008 mV at tt.
    * - R1
      - Reversed binary bits between the logic and the analog part pass every row, since the
        benches that use the whole macro apply codes whose binary bits are all equal.
      - serious
      - The model's 17 codes become 0, 17, 34, ..., 255 and 128.
      - model bench (not built yet)
-     - STATUSR1
+     - Not built yet: the model bench is listed in signoff/pending with the code set.
    * - R2
      - Settling and phase margin are never judged on the extracted core.
      - serious
      - A configuration of kind analog for the drawn tia, with step and loop at the same limits.
      - not built yet
-     - STATUSR2
+     - Not built yet: the drawn core is listed in signoff/pending.
    * - R3
      - A latch race is only printed, and it shortens the settling figure.
      - serious
      - early_mv is a binding row (latch_hold) at every corner.
      - step (row latch_hold)
-     - STATUSR3
+     - Fixed: row latch_hold, 0.008 mV at tt.
    * - R4
      - Trimmed gain is not checked at slow transistors with low resistors.
      - serious
      - Row gain_error_rlow at ss_hot_rlow over the supply and temperature grid.
      - trim (row gain_error_rlow)
-     - STATUSR4
+     - Fixed: row gain_error_rlow.
    * - R5
      - The summing-node excursion and settling budgets cannot both be met without a capacitor
        across Rf and a faster, harder-slewing loop.
      - serious
-     - STATUSFIXR5
+     - A MIM capacitor of 5.15 pF across each Rf (Rf Cf about 24 ns), differential unity gain 47 MHz at tt, 2 x 300 uA second stage slewing at about 50 V/us.
      - step (rows settle, sum_excursion), loop (pm_dm)
-     - STATUSR5
+     - settle 145.1 ns and sum_dip_mv 74 at tt.

@@ -24,12 +24,42 @@ set by the production trim procedure in `komtrim/trim.py`.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as transistors with estimated wire loads),
-at the typical corner (tt, 27 C, 1.8 V), of the first cut. Each was made by
-`signoff sim signoff/komtrim.toml BENCH --corner tt` on the commit named in the last column.
-The rows and limits are those of `signoff/komtrim.limits.toml`.
+Every figure below is from the schematic (leaf cells as transistors with estimated wire loads)
+of the first cut, made by one whole `signoff run signoff/komtrim.toml` on commit 67518bf. The tt
+column is the typical corner (27 C, 1.8 V), the worst over its trim combinations where a row has
+them, and the last column says whether the row holds at every corner of the limits file. The
+gain_error_rlow figure is from ss_hot_rlow, the only corner of that row. In that run the ff_cold
+DC sweeps were stopped after about 30 minutes without a result.
 
-RESULTS_TABLE
+| row | figure | limit | tt | status over every corner |
+|---|---|---|---|---|
+| function_tt | span, code 0 to 255 | 1.1714 to 1.2192 V | 1.19104 V | met |
+| function_span | span, every corner | 1.1594 to 1.2312 V | 1.19104 V | pending (ss_cold, ff_cold) |
+| dnl | abs DNL | 0.5 LSB | 0.00018 LSB | pending (ss_cold, ff_cold) |
+| inl | abs INL | 1 LSB | 0.0039 LSB | pending (ss_cold, ff_cold) |
+| dnl_mismatch | abs DNL, 8 samples | 0.5 LSB | 0.132 LSB worst | met |
+| inl_mismatch | abs INL, 8 samples | 1 LSB | 0.196 LSB worst | met |
+| vocm_low | lowest Voc, all trims | 0.875 V | 0.8986 V | pending (ss_cold, ff_cold) |
+| vocm_high | highest Voc, all trims | 0.925 V | 0.9009 V | pending (ss_cold, ff_cold) |
+| settle | full-scale settling | 250 ns | 145.1 ns | met |
+| settle_fast | settling, stretch | 120 ns | 145.1 ns | missed (stretch) |
+| pm_dm | differential phase margin | 55 deg | 89.6 deg | pending (ss_cold) |
+| pm_cm | common-mode phase margin | 55 deg | 80.3 deg | pending (ss_cold) |
+| ugf_ratio | CM over DM unity gain, stretch | 1 | 0.074 | missed (stretch) |
+| pm_v2i | reference loops | 55 deg | 81.7 deg | met |
+| startup | start-up after 90 % VDD | 10 us | 3.55 us | pending (ss_cold, 1 ms ramp) |
+| offset_trimmed | offset after trim, 16 samples | +-0.5 LSB | -0.24 to +0.21 LSB | met |
+| offset_untrimmed | offset before trim, stretch | reported | -1.37 to +1.04 LSB | reported |
+| gain_error | trimmed gain error | +-1 % | -0.53 to +0.11 % | pending (ff_cold) |
+| idd | supply current, code 255 | 1.5 mA | 0.812 mA | met |
+| model_agreement | model against transistors | 0.25 LSB | no model yet | pending |
+| logic_bench, logic_reset | logic bench and reset test | 0 | no bench yet | pending |
+| flow_setup, flow_hold, flow_route | OpenROAD flow | 0 | no flow yet | pending |
+| latch_hold (own) | early_mv | 2.34 mV | 0.008 mV | met |
+| sum_excursion (own) | summing-node excursion | 100 mV | 74.1 mV | met |
+| gain_error_rlow (own) | trimmed gain error, ss_hot_rlow | +-1 % | -0.17 to +0.13 % (ss_hot_rlow) | met |
+| highstart (own) | recovery from both outputs at VDD | 10 us | 0.089 us | met |
+| power_up_code (own) | Vod after power-up, CLK high | -0.55 V | -0.5955 V | met |
 
 The whole list of rows not met yet, and of parts not built yet, is `signoff/pending`, which CI
 prints.
