@@ -125,7 +125,7 @@ Yosys and signoff must be on the machine):
 
 | bench | deck | circuit | figures |
 |---|---|---|---|
-| dcsweep | `benches/dcsweep.sp` | komtrim_analog, CLK low, .dc sweep of the code | span_v, dnl_max_lsb, inl_max_lsb, vocm_min_v, vocm_max_v, offset_lsb |
+| dcsweep | `benches/dcsweep.sp` | komtrim_analog, CLK low, the code stepped every 3 us and solved warm (see doc/notes/dc_sweep_cold_start.md) | span_v, dnl_max_lsb, inl_max_lsb, vocm_min_v, vocm_max_v, offset_lsb |
 | step | `benches/step.sp` | komtrim, 4 MHz, 0 to 255 and back | settle_ns, sum_dip_mv, early_mv |
 | loop | `benches/loop.sp` | komtrim_analog, codes 0, 128, 255, Tian's double injection | pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, ugf_ratio |
 | vi_loop | `benches/vi_loop.sp` | v2i, vcmref, both op-amps, bias | pm_deg (each loop), iref_ua, vcm_v |
