@@ -52,11 +52,14 @@ array: spice/gen_array.py spice/komtrim_array.spice
 demo: setup all
 	$(PYTHON) -m komtrim.demo
 
-signoff: all
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+RUN_SIGNOFF = status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+signoff: all
+	@$(RUN_SIGNOFF)
+
+# the sign-off runs in this recipe, not through a second make, so the source checks run once
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory signoff
+	@$(RUN_SIGNOFF)
