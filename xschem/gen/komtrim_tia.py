@@ -8,7 +8,8 @@ NVT = "nfet_03v3_nvt"
 
 sch = Schematic("komtrim_tia")
 for kind, net in (("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "SUMP"), ("iopin", "SUMN"),
-                  ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "VCM"), ("iopin", "IB_TIA")):
+                  ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "FBP"), ("ipin", "FBN"),
+                  ("ipin", "VCM"), ("iopin", "IB_TIA")):
     sch.port(kind, net)
 
 sch.section("bias and tails")
@@ -42,7 +43,7 @@ sch.mos(NVT, "MR2A", 0.42, 0.9, "R2", "VCM", "RB", "VSS", "reference string on v
 sch.mos(NVT, "MR2B", 0.42, 0.9, "RB", "VCM", "VSS", "VSS", "lower half, same size as mr2a", mult=10)
 
 sch.section("sense taps")
-taps = ["OUTP", "TP1", "TP2", "GP", "TM", "GN", "TN2", "TN1", "OUTN"]
+taps = ["FBP", "TP1", "TP2", "GP", "TM", "GN", "TN2", "TN1", "FBN"]
 for i in range(8):
     reason = "tap string, the sense gates at 3/8 and 5/8 see a quarter of vod" if i == 0 else "tap string unit"
     sch.resistor("RT%d" % (i + 1), RESISTOR_UNIT_L, taps[i], taps[i + 1], "VSS", reason)
@@ -58,10 +59,10 @@ sch.resistor("RZ1", 18, "X1", "Z1", "VSS", "nulling resistor, 4.4 kohm puts the 
 sch.resistor("RZ2", 18, "X2", "Z2", "VSS", "nulling resistor")
 
 sch.section("feedback")
-sch.resistor("RF1", RESISTOR_UNIT_L, "OUTP", "SUMP", "VSS", "one unit, sets the lsb")
-sch.resistor("RF2", RESISTOR_UNIT_L, "OUTN", "SUMN", "VSS", "one unit")
-sch.mim("CF1", 25, 25, "SUMP", "OUTP", "5.2 pf, rf*cf near 25 ns holds the summing node in a step", mf=4)
-sch.mim("CF2", 25, 25, "SUMN", "OUTN", "rf*cf near 25 ns", mf=4)
+sch.resistor("RF1", RESISTOR_UNIT_L, "FBP", "SUMP", "VSS", "one unit, sets the lsb")
+sch.resistor("RF2", RESISTOR_UNIT_L, "FBN", "SUMN", "VSS", "one unit")
+sch.mim("CF1", 25, 25, "SUMP", "FBP", "5.2 pf, rf*cf near 25 ns holds the summing node in a step", mf=4)
+sch.mim("CF2", 25, 25, "SUMN", "FBN", "rf*cf near 25 ns", mf=4)
 
 sch.section("way out of both outputs high")
 sch.mos(NMOS, "MF1", 1, 1, "VDD", "GN", "X1", "VSS", "follower on the far tap lifts x1 when gn nears vdd, off in normal swing")
