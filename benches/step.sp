@@ -34,7 +34,9 @@ cloadn OUTN 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(CLK) v(xdut.xanalog.sump) v(xdut.xanalog.sumn)
-tran 0.2n 5130n
+* ngspice caps the step at the print step unless told otherwise, and 0.2 ns steps cost
+* minutes here. A 1 ns cap still resolves the settling band, and the edges are breakpoints.
+tran 0.2n 5130n 0 1n
 wrdata step.txt v(OUTP) v(OUTN) v(CLK) v(xdut.xanalog.sump) v(xdut.xanalog.sumn)
 .endc
 .end

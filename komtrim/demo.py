@@ -8,6 +8,8 @@ import os
 import re
 import subprocess
 import sys
+import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,18 +21,28 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["opamp", "v2i", "vcmref", "bias", "csc", "swdrv", "otrim", "tia"]
 INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
-# figure, limit text, test
-LIMITS = [
-    ("span_v", "1.1714 to 1.2192 V", lambda v: 1.1714 <= v <= 1.2192),
-    ("dnl_max_lsb", "<= 0.5 LSB", lambda v: v <= 0.5),
-    ("inl_max_lsb", "<= 1 LSB", lambda v: v <= 1.0),
-    ("vocm_min_v", ">= 0.875 V", lambda v: v >= 0.875),
-    ("vocm_max_v", "<= 0.925 V", lambda v: v <= 0.925),
-    ("offset_lsb", "reported", None),
-    ("settle_ns", "<= 250 ns", lambda v: v <= 250),
-    ("sum_dip_mv", "<= 100 mV", lambda v: v <= 100),
-    ("early_mv", "<= 2.34 mV", lambda v: v <= 2.34375),
-]
+LIMIT_FILES = ["signoff/komtrim.limits.toml", "signoff/komtrim.toml"]
+BENCHES = [("dcsweep", "256-code staircase"), ("step", "full-scale steps at 4 MHz")]
+
+
+def rows():
+    """Rows of the sign-off tables that these two benches judge at the typical corner, nominal devices."""
+    found = []
+    for name in LIMIT_FILES:
+        with open(ROOT / name, "rb") as text:
+            table = tomllib.load(text)
+        for row in table.get("spec", []):
+            bench, figure = row["figure"].split(".", 1)
+            if bench in dict(BENCHES) and "samples" not in row and "tt" in row.get("corners", ["tt"]):
+                found.append((row["name"], figure, row.get("min"), row.get("max"), row.get("unit", ""),
+                              row.get("stretch", False)))
+    return found
+
+
+def limit_text(low, high, unit):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g} {unit}"
+    return f">= {low:g} {unit}" if low is not None else f"<= {high:g} {unit}"
 
 
 def header():
@@ -60,7 +72,9 @@ def plot_transfer(folder, path):
     import matplotlib.pyplot as plt
 
     table = post.read_table(folder / "dcsweep.txt")
-    vod = post.column(table, "outp") - post.column(table, "outn")
+    outp, outn = post.staircase(table[next(iter(table))], post.column(table, "code"),
+                                post.column(table, "outp"), post.column(table, "outn"))
+    vod = outp - outn
     figures = transfer(vod)
     codes = np.arange(256)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=80, sharex=True)
@@ -103,24 +117,28 @@ def plot_step(folder, path):
     plt.close(figure)
 
 
-def main():
-    folder = ROOT / "build" / "demo"
+def main(folder=None):
+    folder = Path(folder) if folder else ROOT / "build" / "demo"
     figures = {}
     try:
-        for name in ("dcsweep", "step"):
+        for name, what in BENCHES:
+            print(f"demo: {name}, {what}, typical corner ...", flush=True)
+            start = time.monotonic()
             run_bench(name, folder / name)
             figures |= getattr(post, name)(folder / name)
+            print(f"demo: {name} done in {time.monotonic() - start:.0f} s", flush=True)
         plot_transfer(folder / "dcsweep", folder / "transfer.png")
         plot_step(folder / "step", folder / "step.png")
     except MeasurementError as error:
         print(f"demo: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'figure':<16} {'value':>10}  {'limit':<20} verdict")
-    for name, limit, test in LIMITS:
-        value = figures[name]
-        verdict = "-" if test is None else ("met" if test(value) else "MISSED")
-        print(f"{name:<16} {value:>10.4g}  {limit:<20} {verdict}")
+    print(f"{'row':<16} {'figure':<14} {'value':>10}  {'limit':<20} verdict")
+    for name, figure, low, high, unit, stretch in rows():
+        value = figures[figure]
+        met = (low is None or value >= low) and (high is None or value <= high)
+        verdict = "met" if met else ("missed (stretch)" if stretch else "MISSED")
+        print(f"{name:<16} {figure:<14} {value:>10.4g}  {limit_text(low, high, unit):<20} {verdict}")
     print(f"plots: {folder / 'transfer.png'}, {folder / 'step.png'}")
     return 0
 

@@ -21,7 +21,11 @@ xarray VDD VSS vbn vcn CLK RST_N
 + T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0 sump sumn komtrim_array
 xotrim VDD VSS vbn vcn OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 sump sumn komtrim_otrim
 
-xtia VDD VSS sump sumn OUTP OUTN OUTP OUTN vcm ib_tia komtrim_tia
+xtia VDD VSS sump sumn OUTP OUTN fbp fbn vcm ib_tia komtrim_tia
+
+* the loop is closed through these two sources, which the loop bench drives to break it
+vbreakp fbp OUTP 0
+vbreakn fbn OUTN 0
 
 * wire load estimates, summing nodes across the array and bias lines to the array
 cw_sump sump VSS 60f

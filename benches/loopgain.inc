@@ -1,0 +1,91 @@
+* loop gains at codes 0, 128 and 255, for a deck whose xdut drives node code and closes the tia's
+* loop through vbreakp (fbp to OUTP) and vbreakn (fbn to OUTN). Those two sources inject the test
+* voltage and izp, izn the test current, so no inner device of the tia is named.
+izp 0 xdut.fbp dc 0 ac 0
+izn 0 xdut.fbn dc 0 ac 0
+
+.control
+set num_threads=1
+save v(OUTP) v(OUTN) v(xdut.fbp) v(xdut.fbn) i(v.xdut.vbreakp) i(v.xdut.vbreakn)
+op
+
+set pm_dm = 1000
+set pm_cm = 1000
+set ugf_dm = 1e12
+set ugf_cm = 1e12
+set ratio = 1e12
+set failed = 0
+
+* mode -1 drives the probes differentially and mode 1 in common mode, each with a voltage and a current run
+foreach code 0 128 255
+  alter vcode dc = $code
+  set ugf_pair = 0
+  foreach mode -1 1
+    alter @v.xdut.vbreakp[acmag] = 0.5
+    alter @v.xdut.vbreakn[acmag] = $mode * 0.5
+    alter izp ac = 0
+    alter izn ac = 0
+    ac dec 40 1k 2g
+    let tv = -(v(OUTP) + $mode * v(OUTN))/(v(xdut.fbp) + $mode * v(xdut.fbn))
+    set vplot = $curplot
+
+    alter @v.xdut.vbreakp[acmag] = 0
+    alter @v.xdut.vbreakn[acmag] = 0
+    alter izp ac = 0.5
+    alter izn ac = $mode * 0.5
+    ac dec 40 1k 2g
+    let ia = i(v.xdut.vbreakp) + $mode * i(v.xdut.vbreakn)
+    let ti = ia/(1 - ia)
+    let tv = {$vplot}.tv
+    let loop_gain = (tv*ti - 1)/(tv + ti + 2)
+    let gain_db = db(loop_gain)
+    let phase_deg = 180/pi*cph(loop_gain)
+
+    let f_cross = -1
+    let phase_cross = 1000
+    meas ac f_cross when gain_db=0 fall=1
+    meas ac phase_cross find phase_deg at=f_cross
+    if (f_cross > 0) & (phase_cross < 900) & (abs(phase_deg[0]) < 90) & (gain_db[0] > 20)
+      let pm = 180 + phase_cross
+      let ugf = f_cross/1e6
+      echo "code $code mode $mode ugf_mhz $&ugf pm_deg $&pm"
+      if $mode < 0
+        if pm < $pm_dm
+          set pm_dm = $&pm
+        end
+        if ugf < $ugf_dm
+          set ugf_dm = $&ugf
+        end
+        set ugf_pair = $&ugf
+      else
+        if pm < $pm_cm
+          set pm_cm = $&pm
+        end
+        if ugf < $ugf_cm
+          set ugf_cm = $&ugf
+        end
+        if $ugf_pair > 0
+          let r = ugf/$ugf_pair
+          if r < $ratio
+            set ratio = $&r
+          end
+        end
+      end
+    else
+      echo "code $code mode $mode: no unity-gain crossing or wrong loop sign"
+      set failed = 1
+    end
+  end
+end
+
+* a failed measure leaves no figure behind
+if $failed = 0
+  echo "pm_dm_deg = $pm_dm"
+  echo "pm_cm_deg = $pm_cm"
+  echo "ugf_dm_mhz = $ugf_dm"
+  echo "ugf_cm_mhz = $ugf_cm"
+  echo "ugf_ratio = $ratio"
+else
+  echo "loop: a measure failed, no figures printed"
+end
+.endc

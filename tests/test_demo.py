@@ -1,0 +1,77 @@
+import re
+
+import numpy as np
+import pytest
+
+from komtrim import demo, post
+from komtrim.measure import LSB_V
+from test_post import step_waves
+
+
+def deck_columns(name):
+    """The columns that the bench deck writes, from its wrdata line, with the time first."""
+    deck = (demo.ROOT / "benches" / f"{name}.sp").read_text()
+    line = re.search(rf"^wrdata {name}\.txt (.+)$", deck, re.M)
+    assert line, f"benches/{name}.sp has no wrdata line for {name}.txt"
+    return ["time"] + line[1].split()
+
+
+def staircase_waves(gain=1.0):
+    """What the dc sweep deck writes: 200 ps code edges every 3 us and a few solver points a code."""
+    time, code = [], []
+    for value in range(256):
+        start = value * post.SWEEP_STEP
+        for offset in (0.0, 200e-12, 1e-6, 2e-6, 2.9e-6):
+            time.append(start + offset)
+            code.append(value - 1 + offset / 200e-12 if offset < 200e-12 and value > 0 else value)
+    time, code = np.array(time), np.array(code)
+    vod = gain * (code - 127.5) * LSB_V
+    return {"time": time, "v(code)": code, "v(OUTP)": 0.9 + vod / 2, "v(OUTN)": 0.9 - vod / 2}
+
+
+def step_table():
+    time, clock, vod, sump = step_waves(tau=20e-9)
+    return {"time": time, "v(OUTP)": 0.9 + vod / 2, "v(OUTN)": 0.9 - vod / 2, "v(CLK)": clock,
+            "v(xdut.xanalog.sump)": sump, "v(xdut.xanalog.sumn)": 1.2 - sump}
+
+
+def fake_runner(waves):
+    def run_bench(name, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        table = waves[name]
+        names = deck_columns(name)
+        with open(folder / f"{name}.txt", "w") as text:
+            text.write(" " + " ".join(names) + "\n")
+            np.savetxt(text, np.column_stack([table[column] for column in names]))
+    return run_bench
+
+
+def test_demo_prints_the_rows_and_writes_the_plots(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(demo, "run_bench", fake_runner({"dcsweep": staircase_waves(), "step": step_table()}))
+    assert demo.main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "demo: dcsweep" in out and "demo: step" in out
+    assert re.search(r"^function_tt\s+span_v\s+1\.195\s.*\bmet$", out, re.M)
+    assert re.search(r"^settle\s+settle_ns\s.*\bmet$", out, re.M)
+    for plot in ("transfer.png", "step.png"):
+        assert (tmp_path / plot).stat().st_size > 1000
+
+
+def test_demo_reports_a_missed_row(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(demo, "run_bench", fake_runner({"dcsweep": staircase_waves(gain=1.05), "step": step_table()}))
+    assert demo.main(tmp_path) == 0
+    assert re.search(r"^function_tt\s+span_v\s+1\.255\s.*MISSED$", capsys.readouterr().out, re.M)
+
+
+def test_demo_fails_on_a_short_sweep(tmp_path, monkeypatch, capsys):
+    waves = staircase_waves()
+    short = {key: values[:-5 * 40] for key, values in waves.items()}
+    monkeypatch.setattr(demo, "run_bench", fake_runner({"dcsweep": short, "step": step_table()}))
+    assert demo.main(tmp_path) == 1
+    assert "code 216" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["dcsweep", "step"])
+def test_demo_benches_write_what_post_reads(name):
+    assert deck_columns(name)[1:] == [column for column in step_table() if column != "time"] \
+        if name == "step" else deck_columns(name)[1:] == ["v(code)", "v(OUTP)", "v(OUTN)"]
