@@ -68,16 +68,7 @@ sch.section("way out of both outputs high")
 sch.mos(NMOS, "MF1", 1, 1, "VDD", "GN", "X1", "VSS", "follower on the far tap lifts x1 when gn nears vdd, off in normal swing")
 sch.mos(NMOS, "MF2", 1, 1, "VDD", "GP", "X2", "VSS", "follower lifts x2 when gp nears vdd")
 
-sch.section("wire load")
-sch.wire_load("CW1", "20f", "SUMP")
-sch.wire_load("CW2", "20f", "SUMN")
-sch.wire_load("CW3", "30f", "OUTP")
-sch.wire_load("CW4", "30f", "OUTN")
-sch.wire_load("CW5", "10f", "X1")
-sch.wire_load("CW6", "10f", "X2")
-
 sch.note("cmfb sign chain: voc up, sense strings conduct more, sn and vg fall,\n"
          "ml1 and ml2 sink less, x1 and x2 rise, mn1 and mn2 sink more, voc falls")
-sch.note("benches/loop.sp opens rf1, rf2, cf1, cf2, rt1 and rt8 for ac by name, so keep these names")
 
 sch.write()
