@@ -36,11 +36,11 @@ sch.mos(NVT, "MSP1", 0.42, 0.9, "SN", "GP", "SP", "VSS", "sense string, stays in
 sch.mos(NVT, "MSP2", 0.42, 0.9, "SP", "GP", "VSS", "VSS", "lower half, same size as msp1", mult=5)
 sch.mos(NVT, "MSN1", 0.42, 0.9, "SN", "GN", "SM", "VSS", "sense string on the minus tap", mult=5)
 sch.mos(NVT, "MSN2", 0.42, 0.9, "SM", "GN", "VSS", "VSS", "lower half, same size as msn1", mult=5)
-sch.mos(NVT, "MR1A", 0.42, 0.9, "R1", "VCM", "RA", "VSS",
-        "reference string on vcm, as wide as both sense strings together", mult=10)
-sch.mos(NVT, "MR1B", 0.42, 0.9, "RA", "VCM", "VSS", "VSS", "lower half, same size as mr1a", mult=10)
-sch.mos(NVT, "MR2A", 0.42, 0.9, "R2", "VCM", "RB", "VSS", "reference string on vcm", mult=10)
-sch.mos(NVT, "MR2B", 0.42, 0.9, "RB", "VCM", "VSS", "VSS", "lower half, same size as mr2a", mult=10)
+sch.mos(NVT, "MR1A", 0.42, 0.9, "R1", "VR", "RA", "VSS",
+        "reference string on vr, as wide as both sense strings together", mult=10)
+sch.mos(NVT, "MR1B", 0.42, 0.9, "RA", "VR", "VSS", "VSS", "lower half, same size as mr1a", mult=10)
+sch.mos(NVT, "MR2A", 0.42, 0.9, "R2", "VR", "RB", "VSS", "reference string on vr", mult=10)
+sch.mos(NVT, "MR2B", 0.42, 0.9, "RB", "VR", "VSS", "VSS", "lower half, same size as mr2a", mult=10)
 
 sch.section("sense taps")
 taps = ["FBP", "TP1", "TP2", "GP", "TM", "GN", "TN2", "TN1", "FBN"]
@@ -64,11 +64,23 @@ sch.resistor("RF2", RESISTOR_UNIT_L, "FBN", "SUMN", "VSS", "one unit")
 sch.mim("CF1", 25, 25, "SUMP", "FBP", "5.2 pf, rf*cf near 25 ns holds the summing node in a step", mf=4)
 sch.mim("CF2", 25, 25, "SUMN", "FBN", "rf*cf near 25 ns", mf=4)
 
+sch.section("cmfb integrator")
+sch.mos(LVT, "MT4", 2, 1, "SC", "IB_TIA", "VDD", "VDD", "2.5 ua tail, slews ci at 0.6 v/us out of the high state")
+sch.mos(LVT, "MCA", 32, 4, "VR", "TM", "SC", "SC", "tm side, 128 um2 keeps the pair offset near 1.7 mv sigma")
+sch.mos(LVT, "MCB", 32, 4, "CD", "VCM", "SC", "SC", "vcm side, same size as mca")
+sch.mos(NMOS, "MCD", 2, 16, "CD", "CD", "VSS", "VSS", "mirror diode, long and strong so its mismatch refers small to the pair")
+sch.mos(NMOS, "MCM", 2, 16, "VR", "CD", "VSS", "VSS", "mirror output, same size as mcd")
+sch.mim("CI", 45, 45, "VR", "VSS", "4.2 pf, puts the integrator crossover well below the cm unity-gain frequency")
+
 sch.section("way out of both outputs high")
-sch.mos(NMOS, "MF1", 1, 1, "VDD", "GN", "X1", "VSS", "follower on the far tap lifts x1 when gn nears vdd, off in normal swing")
-sch.mos(NMOS, "MF2", 1, 1, "VDD", "GP", "X2", "VSS", "follower lifts x2 when gp nears vdd")
+sch.mos(LVT, "MT5", 8, 1, "SH", "IB_TIA", "VDD", "VDD", "10 ua detector tail, one unit of the diode")
+sch.mos(LVT, "MHA", 64, 1, "VSS", "TM", "SH", "SH", "64 times mhb1 plus mhb2, holds the detector off until tm is near 0.1 v above vcm")
+sch.mos(LVT, "MHB1", 0.5, 1, "X1", "VCM", "SH", "SH", "lifts x1 once tm is well above vcm")
+sch.mos(LVT, "MHB2", 0.5, 1, "X2", "VCM", "SH", "SH", "lifts x2, same size as mhb1")
 
 sch.note("cmfb sign chain: voc up, sense strings conduct more, sn and vg fall,\n"
          "ml1 and ml2 sink less, x1 and x2 rise, mn1 and mn2 sink more, voc falls")
+sch.note("integrator sign chain: tm up, vr falls, reference strings conduct less,\n"
+         "r1 and r2 rise, ml1 and ml2 sink less, voc falls")
 
 sch.write()
