@@ -51,8 +51,9 @@ for i in range(8):
 sch.section("second stage")
 sch.mos(LVT, "MP1", 8, 1, "OUTN", "IB_TIA", "VDD", "VDD", "300 ua source, l=1 like the diode", mult=30)
 sch.mos(LVT, "MP2", 8, 1, "OUTP", "IB_TIA", "VDD", "VDD", "300 ua source", mult=30)
-sch.mos(NMOS, "MN1", 30, 0.5, "OUTN", "X1", "VSS", "VSS", "driver, small gate keeps the second pole high")
-sch.mos(NMOS, "MN2", 30, 0.5, "OUTP", "X2", "VSS", "VSS", "driver")
+sch.mos(NLVT, "MN1", 30, 0.5, "OUTN", "X1", "VSS", "VSS",
+        "driver, small gate keeps the second pole high; lvt keeps x1 low enough hot for the input pair")
+sch.mos(NLVT, "MN2", 30, 0.5, "OUTP", "X2", "VSS", "VSS", "driver, lvt like mn1")
 sch.mim("CC1", 16, 16, "Z1", "OUTN", "miller cap, 0.53 pf")
 sch.mim("CC2", 16, 16, "Z2", "OUTP", "miller cap")
 sch.resistor("RZ1", 18, "X1", "Z1", "VSS", "nulling resistor, 4.4 kohm puts the zero near the second pole")
@@ -77,6 +78,14 @@ sch.mos(LVT, "MT5", 8, 1, "SH", "IB_TIA", "VDD", "VDD", "10 ua detector tail, on
 sch.mos(LVT, "MHA", 64, 1, "VSS", "TM", "SH", "SH", "64 times mhb1 plus mhb2, holds the detector off until tm is near 0.1 v above vcm")
 sch.mos(LVT, "MHB1", 0.5, 1, "X1", "VCM", "SH", "SH", "lifts x1 once tm is well above vcm")
 sch.mos(LVT, "MHB2", 0.5, 1, "X2", "VCM", "SH", "SH", "lifts x2, same size as mhb1")
+
+sch.section("wire load")
+sch.wire_load("CW1", "20f", "SUMP")
+sch.wire_load("CW2", "20f", "SUMN")
+sch.wire_load("CW3", "30f", "OUTP")
+sch.wire_load("CW4", "30f", "OUTN")
+sch.wire_load("CW5", "10f", "X1")
+sch.wire_load("CW6", "10f", "X2")
 
 sch.note("cmfb sign chain: voc up, sense strings conduct more, sn and vg fall,\n"
          "ml1 and ml2 sink less, x1 and x2 rise, mn1 and mn2 sink more, voc falls")
