@@ -63,3 +63,16 @@ signoff: all
 test: setup all
 	$(PYTHON) -m pytest -q tests
 	@$(RUN_SIGNOFF)
+
+# crossings of the specification's ranges, run once outside CI
+CROSSINGS := signoff/crossings/komtrim_crossings.toml
+CROSSING_CORNERS := ss_cold_rhigh,ff_hot,ff_cold_rhigh,ss_cold_hivdd
+CROSSING_SWEEPS ?=
+CROSSING_RUN := --samples 0 -j 2
+
+.PHONY: crossings
+crossings: all
+	signoff sim $(CROSSINGS) idd highstart trim --corner $(CROSSING_CORNERS) $(CROSSING_RUN) --out build/crossings/operating
+	signoff sim $(CROSSINGS) loop vi_loop --corner $(CROSSING_CORNERS) $(CROSSING_RUN) --at gtrim=16 --at otrim=0 --out build/crossings/loops
+	signoff sim $(CROSSINGS) startup --corner $(CROSSING_CORNERS) $(CROSSING_RUN) --at ramp_us=1 --out build/crossings/startup
+	$(if $(CROSSING_SWEEPS),signoff sim $(CROSSINGS) dcsweep --corner $(CROSSING_SWEEPS) $(CROSSING_RUN) --at gtrim=16 --at otrim=0 --out build/crossings/dcsweep)
