@@ -31,4 +31,12 @@ The input pair (pfet_01v8_lvt) has its sources at V_SUM plus its own V_SG, and i
 
 ## Fix
 
-The fix belongs in komtrim_tia, since no block that feeds the tia loses current or ratio. A trial copy of the tia netlist with the second-stage drivers XMN1 and XMN2 changed to nfet_01v8_lvt (same W and L) lowered the driver gates and gave 1.8 mV at 27 C and 4.3 mV at 125 C between the summing nodes, a drift of about -0.4 %. That trial was an operating point only. Its loop, start-up and high-state behaviour were not run, and it is not committed. Raising IB_TIA in the bias block was not used, because it moves both the pair's V_SG and the drivers' V_GS and sets the second-stage current that the tia's budget fixes.
+The second-stage drivers MN1 and MN2 of komtrim_tia are now nfet_01v8_lvt with the same W and L. Their lower threshold lowers X1 and X2, so the input pair keeps its V_SD above V_DSAT at 125 C. Raising IB_TIA in the bias block was not used, because it moves both the pair's V_SG and the drivers' V_GS and sets the second-stage current that the tia's budget fixes.
+
+With the drivers changed (and the tia's common-mode integrator and high-state detector in place), the trim bench at the failing point gave -0.24 % (GTRIM 18, OTRIM 0, untrimmed -0.40 %):
+
+```
+signoff sim signoff/komtrim.toml trim --corner ff_cold --samples 0 --at vdd=1.62 --at temp=125 -j 1
+```
+
+The row's other points and corners are run by the sign-off in CI.
