@@ -63,3 +63,14 @@ signoff: all
 test: setup all
 	$(PYTHON) -m pytest -q tests
 	@$(RUN_SIGNOFF)
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/komtrim_tia.gds
+
+build/layout/komtrim_tia.gds: layout/komtrim_tia.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/komtrim_tia.tcl > komtrim_tia.log 2>&1
+	test -s $@ || { tail -20 build/layout/komtrim_tia.log; exit 1; }

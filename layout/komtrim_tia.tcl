@@ -1,0 +1,338 @@
+set kit sky130::sky130_fd_pr__
+drc off
+load komtrim_tia
+set top komtrim_tia
+
+set cell_gap 2.8
+set track_pitch 0.9
+set res_pitch 1.89
+
+# placement and wiring state
+set row_pins {}
+set row_cells {}
+set tracks [dict create]
+set net_order {}
+
+proc grid {v} {
+    return [expr {round($v * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# metals first, then the cuts, so that the stacked contacts compose
+proc stack {x y from to} {
+    for {set k $from} {$k <= $to} {incr k} {
+        square m$k $x $y [expr {$k == 1 ? 0.4 : 0.5}]
+    }
+    for {set k $from} {$k < $to} {incr k} {
+        square [lindex {via1 via2 via3} [expr {$k - 1}]] $x $y [lindex {0.3 0.32 0.34} [expr {$k - 1}]]
+    }
+}
+
+proc pin {net x y {layer 3}} {
+    global row_pins net_order
+    if {$layer < 3} {
+        stack $x $y $layer 3
+    }
+    lappend row_pins [list $net $x $y]
+    if {[lsearch -exact $net_order $net] < 0} {
+        lappend net_order $net
+    }
+}
+
+# the generators need internal units, so microns are read only here
+proc bbox_of {instance} {
+    select cell $instance
+    units microns
+    set bbox [box values]
+    units internal
+    select clear
+    return $bbox
+}
+
+proc place {cell x y} {
+    global row_cells
+    box ${x}um ${y}um ${x}um ${y}um
+    set bbox [bbox_of [getcell $cell child 0 0]]
+    lappend row_cells $bbox
+    return $bbox
+}
+
+# bottom-aligned placement: the cell is shifted so that its box starts at (left, base)
+proc place_at {cell left base} {
+    global row_cells top
+    load $top
+    box 0um 0um 0um 0um
+    set instance [getcell $cell child 0 0]
+    set bbox [bbox_of $instance]
+    select cell $instance
+    delete
+    set x [grid [expr {$left - [lindex $bbox 0]}]]
+    set y [grid [expr {$base - [lindex $bbox 1]}]]
+    return [list $x $y [place $cell $x $y]]
+}
+
+# the guard ring of each kit cell carries first metal along its bottom side only
+proc bulk {net bbox inset} {
+    lassign $bbox left bottom
+    set y [expr {$bottom + $inset}]
+    rect m1 [expr {$left - 1.55}] [expr {$y - 0.115}] [expr {$left + 0.6}] [expr {$y + 0.115}]
+    pin $net [expr {$left - 1.3}] $y 1
+}
+
+# drains are strapped above the device and sources below it, gates along the top pads
+proc mos {type params left base drain gate source body} {
+    global kit cell_gap
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set nf [dict get $params nf]
+    set cell [magic::gencell_makecell $kit$type w $w l $l nf $nf m 1 guard 1 viagb 100]
+    lassign [place_at $cell $left $base] x y bbox
+    lassign $bbox x1 y1 x2 y2
+    set pitch [expr {$l + 0.29}]
+    set pfet [string match pfet* $type]
+    set pad_offset [expr {$pfet ? 0.32 : 0.275}]
+    set ring_inset [expr {$pfet ? 0.265 : ([string match *03v3* $type] ? 0.33 : 0.21)}]
+    set y_drain [expr {$y2 + 0.45}]
+    set y_source [expr {$y1 - 0.45}]
+    set drains {}
+    set sources {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        stack $xs $y 1 2
+        if {$i % 2 == 0} {
+            wire m2 0.3 $xs $y $xs $y_drain
+            lappend drains $xs
+        } else {
+            wire m2 0.3 $xs $y $xs $y_source
+            lappend sources $xs
+        }
+    }
+
+    wire m2 0.4 [lindex $drains 0] $y_drain [lindex $drains end] $y_drain
+    pin $drain [lindex $drains [expr {[llength $drains] / 2}]] $y_drain 2
+    wire m2 0.4 [lindex $sources 0] $y_source [expr {$x2 + 0.5}] $y_source
+    pin $source [expr {$x2 + 0.5}] $y_source 2
+
+    set y_gate [expr {$y + $w / 2.0 + $pad_offset}]
+    set x_last [expr {$x + ($nf / 2.0 - 0.5) * $pitch + $l / 2.0 - 0.02}]
+    rect m1 [expr {$x1 - 0.5}] [expr {$y_gate - 0.115}] $x_last [expr {$y_gate + 0.115}]
+    pin $gate [expr {$x1 - 0.5}] $y_gate 1
+
+    bulk $body $bbox $ring_inset
+    return [expr {$x2 + $cell_gap}]
+}
+
+# a row of identical res_high_po units, one net pair a unit, each head wired on its own
+proc resistors {length units left base} {
+    global kit res_pitch cell_gap
+    set nx [llength $units]
+    set cell [magic::gencell_makecell ${kit}res_high_po_1p41 l $length nx $nx guard 1 viagb 100]
+    lassign [place_at $cell $left $base] x y bbox
+    set head [expr {$length / 2.0 + 0.9975}]
+    set j 0
+    foreach unit $units {
+        lassign $unit upper lower
+        set c [expr {$x + ($j - ($nx - 1) / 2.0) * $res_pitch}]
+        pin $upper [expr {$c - 0.4}] [expr {$y + $head}] 1
+        pin $lower [expr {$c + 0.4}] [expr {$y - $head}] 1
+        incr j
+    }
+    bulk VSS $bbox 0.21
+    return [expr {[lindex $bbox 2] + $cell_gap}]
+}
+
+# mim capacitor: top plate (first net) and bottom plate are both lifted over the cap
+# and dropped to third metal at least 1.34 um from the cap edge (capm spacing to met3)
+proc mim {size top_plate bottom_plate left base} {
+    global kit cell_gap
+    set cell [magic::gencell_makecell ${kit}cap_mim_m3_1 w $size l $size]
+    lassign [place_at $cell $left $base] x y bbox
+    set half [expr {$size / 2.0}]
+    set y_pin [expr {$y + $half + 1.8}]
+    set x_top [expr {$x - 0.73}]
+    rect m4 [expr {$x_top - 0.5}] [expr {$y + $half - 1.0}] [expr {$x_top + 0.5}] $y_pin
+    stack $x_top $y_pin 3 4
+    pin $top_plate $x_top $y_pin
+    set x_bottom [expr {$x + $half + 0.67}]
+    rect m4 [expr {$x_bottom - 0.24}] [expr {$y + $half - 1.0}] [expr {$x_bottom + 0.24}] $y_pin
+    stack $x_bottom $y_pin 3 4
+    pin $bottom_plate $x_bottom $y_pin
+    return [expr {[lindex $bbox 2] + $cell_gap}]
+}
+
+# risers on third metal from every pin of the row up to its own track on fourth metal
+proc channel {} {
+    global row_pins row_cells tracks track_pitch
+    set top -1e9
+    foreach bbox $row_cells {
+        set top [expr {max($top, [lindex $bbox 3])}]
+    }
+    foreach p $row_pins {
+        set top [expr {max($top, [lindex $p 2])}]
+    }
+    set nets {}
+    foreach p $row_pins {
+        if {[lsearch -exact $nets [lindex $p 0]] < 0} {
+            lappend nets [lindex $p 0]
+        }
+    }
+    set y0 [grid [expr {$top + 1.2}]]
+    foreach p $row_pins {
+        lassign $p net x y
+        set yt [expr {$y0 + [lsearch -exact $nets $net] * $track_pitch}]
+        wire m3 0.4 $x $y $x $yt
+        stack $x $yt 3 4
+        set reach [expr {[dict exists $tracks $net $yt] ? max($x, [dict get $tracks $net $yt]) : $x}]
+        dict set tracks $net $yt $reach
+    }
+    set row_pins {}
+    set row_cells {}
+    return [expr {$y0 + [llength $nets] * $track_pitch + 1.0}]
+}
+
+set base 0.0
+
+# feedback and miller caps, cf1 and cf2 crossed over two rows
+set left 0.0
+foreach {top_plate bottom_plate} {SUMP FBP SUMN FBN SUMP FBP SUMN FBN} {
+    set left [mim 25 $top_plate $bottom_plate $left $base]
+}
+set left [mim 16 Z1 OUTN $left $base]
+set base [channel]
+
+set left 0.0
+foreach {top_plate bottom_plate} {SUMN FBN SUMP FBP SUMN FBN SUMP FBP} {
+    set left [mim 25 $top_plate $bottom_plate $left $base]
+}
+set left [mim 16 Z2 OUTP $left $base]
+set base [channel]
+
+# rf, tap string and rs1 as one row of units, mirrored about rs1
+set unit_length 19.15
+set left 0.0
+set left [resistors $unit_length {
+    {VSS VSS} {TP1 FBP} {TP2 TP1} {GP TP2} {TM GP} {SUMP FBP} {S2 S1}
+    {SUMN FBN} {GN TM} {TN2 GN} {TN1 TN2} {FBN TN1} {VSS VSS}
+} $left $base]
+
+# nulling resistors
+set left [resistors 18 {{VSS VSS} {Z1 X1} {Z2 X2} {VSS VSS}} $left $base]
+set base [channel]
+
+# triode sense and reference strings, mirrored about the row centre
+# mr1 and mr2 take two units each because they are as wide as both sense strings together
+set triode {w 0.42 l 0.9 nf 5}
+set left 0.0
+foreach {drain gate source} {
+    VSS VSS VSS  R1 VCM RA  RA VCM VSS  SN GP SP  SP GP VSS  R2 VCM RB  RB VCM VSS
+    RB VCM VSS  R2 VCM RB  SM GN VSS  SN GN SM  RA VCM VSS  R1 VCM RA  VSS VSS VSS
+} {
+    set left [mos nfet_03v3_nvt $triode $left $base $drain $gate $source VSS]
+}
+set base [channel]
+
+# first-stage loads around the cmfb diode, then the drivers
+set load {w 8 l 4 nf 2}
+set driver {w 7.5 l 0.5 nf 4}
+set left 0.0
+set left [mos nfet_01v8 $driver $left $base OUTN X1 VSS VSS]
+set left [mos nfet_01v8_lvt $load $left $base X1 VG R1 VSS]
+set left [mos nfet_01v8_lvt $load $left $base VG VG SN VSS]
+set left [mos nfet_01v8_lvt $load $left $base X2 VG R2 VSS]
+set left [mos nfet_01v8 $driver $left $base OUTP X2 VSS VSS]
+
+# way out of both outputs high
+set follower {w 1 l 1 nf 1}
+set left [mos nfet_01v8 $follower $left $base VDD GN X1 VSS]
+set left [mos nfet_01v8 $follower $left $base VDD GP X2 VSS]
+set base [channel]
+
+# pmos sources, all on 8/1 fingers like the ib_tia diode
+set diode {w 8 l 1 nf 2}
+set tail {w 8 l 1 nf 3}
+set source {w 8 l 1 nf 30}
+set left 0.0
+set left [mos pfet_01v8_lvt $source $left $base OUTN IB_TIA VDD VDD]
+set left [mos pfet_01v8_lvt $tail $left $base S1 IB_TIA VDD VDD]
+set left [mos pfet_01v8_lvt $tail $left $base S3 IB_TIA VDD VDD]
+set left [mos pfet_01v8_lvt $diode $left $base IB_TIA IB_TIA VDD VDD]
+set left [mos pfet_01v8_lvt $tail $left $base S2 IB_TIA VDD VDD]
+set left [mos pfet_01v8_lvt $source $left $base OUTP IB_TIA VDD VDD]
+set base [channel]
+
+# input pair and replica as a common centroid of 10/1 units over two rows
+# each unit sits in its own well, tied to its own tail
+set pair_unit {w 5 l 1 nf 2}
+foreach order {
+    {D M1 M2 M3A M3B M2 M1 D}
+    {D M2 M1 M3B M3A M1 M2 D}
+} {
+    set left 0.0
+    foreach device $order {
+        switch $device {
+            D {set terminals {VDD VDD VDD}}
+            M1 {set terminals {X1 SUMP S1}}
+            M2 {set terminals {X2 SUMN S2}}
+            M3A {set terminals {VG SUMP S3}}
+            M3B {set terminals {VG SUMN S3}}
+        }
+        lassign $terminals drain gate source
+        set left [mos pfet_01v8_lvt $pair_unit $left $base $drain $gate $source $source]
+    }
+    set base [channel]
+}
+
+# spines on third metal join each net's tracks at the left edge
+set ports {VDD VSS SUMP SUMN OUTP OUTN FBP FBN VCM IB_TIA}
+set spine_x -3.0
+foreach net [concat $ports [lsort [dict keys $tracks]]] {
+    if {[info exists placed($net)]} {
+        continue
+    }
+    if {![dict exists $tracks $net]} {
+        error "port $net has no pin"
+    }
+    set placed($net) 1
+    set levels [lsort -real [dict keys [dict get $tracks $net]]]
+    foreach yt $levels {
+        wire m4 0.4 $spine_x $yt [dict get $tracks $net $yt] $yt
+        stack $spine_x $yt 3 4
+    }
+    wire m3 0.4 $spine_x [lindex $levels 0] $spine_x [lindex $levels end]
+    set spine($net) [list $spine_x [lindex $levels 0]]
+    set spine_x [expr {$spine_x - $track_pitch}]
+}
+
+# port labels on the spines
+set index 1
+foreach net $ports {
+    lassign $spine($net) x y
+    square m4 $x $y 0.5
+    box [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+select top cell
+gds write $top.gds
+quit -noprompt
