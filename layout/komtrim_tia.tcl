@@ -239,77 +239,85 @@ set left [resistors 18 {{VSS VSS} {Z1 X1} {Z2 X2} {VSS VSS}} $left $base]
 set base [channel]
 
 # triode sense and reference strings, mirrored about the row centre
-# mr1 and mr2 take two units each because they are as wide as both sense strings together
-set triode {w 0.42 l 0.9 nf 5}
+set sense {w 0.42 l 0.9 nf 5}           ;# msp and msn, mult 5 of 0.42/0.9 as fingers
+set reference_half {w 0.42 l 0.9 nf 5}  ;# mr mult 10, split in halves placed either side of the sense pair
+set dummy_nvt {w 0.42 l 0.9 nf 5}
 set left 0.0
-foreach {drain gate source} {
-    VSS VSS VSS  R1 VCM RA  RA VCM VSS  SN GP SP  SP GP VSS  R2 VCM RB  RB VCM VSS
-    RB VCM VSS  R2 VCM RB  SM GN VSS  SN GN SM  RA VCM VSS  R1 VCM RA  VSS VSS VSS
+foreach {size drain gate source} {
+    dummy_nvt VSS VSS VSS
+    reference_half R1 VCM RA  reference_half RA VCM VSS
+    sense SN GP SP  sense SP GP VSS
+    reference_half R2 VCM RB  reference_half RB VCM VSS
+    reference_half RB VCM VSS  reference_half R2 VCM RB
+    sense SM GN VSS  sense SN GN SM
+    reference_half RA VCM VSS  reference_half R1 VCM RA
+    dummy_nvt VSS VSS VSS
 } {
-    set left [mos nfet_03v3_nvt $triode $left $base $drain $gate $source VSS]
+    set left [mos nfet_03v3_nvt [set $size] $left $base $drain $gate $source VSS]
 }
 set base [channel]
 
-# first-stage loads around the cmfb diode, then the drivers
-set load {w 8 l 4 nf 2}
-set driver {w 7.5 l 0.5 nf 4}
+# drivers either side of the first-stage loads and the cmfb diode
+set driver {w 7.5 l 0.5 nf 4}      ;# mn 30/0.5 as four fingers
+set load {w 8 l 4 nf 2}            ;# ml 16/4 as two fingers, same as md
+set cmfb_diode {w 8 l 4 nf 2}      ;# md 16/4
+set follower {w 1 l 1 nf 1}        ;# mf 1/1
 set left 0.0
-set left [mos nfet_01v8 $driver $left $base OUTN X1 VSS VSS]
-set left [mos nfet_01v8_lvt $load $left $base X1 VG R1 VSS]
-set left [mos nfet_01v8_lvt $load $left $base VG VG SN VSS]
-set left [mos nfet_01v8_lvt $load $left $base X2 VG R2 VSS]
-set left [mos nfet_01v8 $driver $left $base OUTP X2 VSS VSS]
+foreach {type size drain gate source} {
+    nfet_01v8 driver OUTN X1 VSS
+    nfet_01v8_lvt load X1 VG R1
+    nfet_01v8_lvt cmfb_diode VG VG SN
+    nfet_01v8_lvt load X2 VG R2
+    nfet_01v8 driver OUTP X2 VSS
+} {
+    set left [mos $type [set $size] $left $base $drain $gate $source VSS]
+}
 
 # way out of both outputs high
-set follower {w 1 l 1 nf 1}
-set left [mos nfet_01v8 $follower $left $base VDD GN X1 VSS]
-set left [mos nfet_01v8 $follower $left $base VDD GP X2 VSS]
+foreach {type size drain gate source} {
+    nfet_01v8 follower VDD GN X1
+    nfet_01v8 follower VDD GP X2
+} {
+    set left [mos $type [set $size] $left $base $drain $gate $source VSS]
+}
 set base [channel]
 
-# pmos sources, all on 8/1 fingers like the ib_tia diode
-set diode {w 8 l 1 nf 2}
-set tail {w 8 l 1 nf 3}
-set source {w 8 l 1 nf 30}
+# pmos sources on the 8/1 finger of the ib_tia diode, mirrored about the diode
+set output_source {w 8 l 1 nf 30}  ;# mp mult 30
+set tail {w 8 l 1 nf 3}            ;# mt mult 3
+set bias_diode {w 8 l 1 nf 2}      ;# mpb mult 2
 set left 0.0
-set left [mos pfet_01v8_lvt $source $left $base OUTN IB_TIA VDD VDD]
-set left [mos pfet_01v8_lvt $tail $left $base S1 IB_TIA VDD VDD]
-set left [mos pfet_01v8_lvt $tail $left $base S3 IB_TIA VDD VDD]
-set left [mos pfet_01v8_lvt $diode $left $base IB_TIA IB_TIA VDD VDD]
-set left [mos pfet_01v8_lvt $tail $left $base S2 IB_TIA VDD VDD]
-set left [mos pfet_01v8_lvt $source $left $base OUTP IB_TIA VDD VDD]
+foreach {size drain} {
+    output_source OUTN  tail S1  tail S3  bias_diode IB_TIA  tail S2  output_source OUTP
+} {
+    set left [mos pfet_01v8_lvt [set $size] $left $base $drain IB_TIA VDD VDD]
+}
 set base [channel]
 
 # input pair and replica as a common centroid of 10/1 units over two rows
-# each unit sits in its own well, tied to its own tail
-set pair_unit {w 5 l 1 nf 2}
+# every unit has a well of its own, tied to its own tail
+set pair_unit {w 5 l 1 nf 2}       ;# m1 and m2 four units, m3a and m3b two
 foreach order {
     {D M1 M2 M3A M3B M2 M1 D}
     {D M2 M1 M3B M3A M1 M2 D}
 } {
     set left 0.0
     foreach device $order {
-        switch $device {
-            D {set terminals {VDD VDD VDD}}
-            M1 {set terminals {X1 SUMP S1}}
-            M2 {set terminals {X2 SUMN S2}}
-            M3A {set terminals {VG SUMP S3}}
-            M3B {set terminals {VG SUMN S3}}
-        }
-        lassign $terminals drain gate source
+        lassign [dict get {
+            D {VDD VDD VDD} M1 {X1 SUMP S1} M2 {X2 SUMN S2} M3A {VG SUMP S3} M3B {VG SUMN S3}
+        } $device] drain gate source
         set left [mos pfet_01v8_lvt $pair_unit $left $base $drain $gate $source $source]
     }
     set base [channel]
 }
 
 # spines on third metal join each net's tracks at the left edge
+# the high-impedance and output nets take the spines nearest the devices
 set ports {VDD VSS SUMP SUMN OUTP OUTN FBP FBN VCM IB_TIA}
 set spine_x -3.0
-foreach net [concat $ports [lsort [dict keys $tracks]]] {
+foreach net [concat {X1 X2 OUTP OUTN Z1 Z2 VG SN} [lsort [dict keys $tracks]]] {
     if {[info exists placed($net)]} {
         continue
-    }
-    if {![dict exists $tracks $net]} {
-        error "port $net has no pin"
     }
     set placed($net) 1
     set levels [lsort -real [dict keys [dict get $tracks $net]]]
@@ -325,6 +333,9 @@ foreach net [concat $ports [lsort [dict keys $tracks]]] {
 # port labels on the spines
 set index 1
 foreach net $ports {
+    if {![info exists spine($net)]} {
+        error "port $net has no pin"
+    }
     lassign $spine($net) x y
     square m4 $x $y 0.5
     box [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
