@@ -11,7 +11,6 @@ set res_pitch 1.89
 set row_pins {}
 set row_cells {}
 set tracks [dict create]
-set net_order {}
 
 proc grid {v} {
     return [expr {round($v * 200) / 200.0}]
@@ -48,14 +47,11 @@ proc stack {x y from to} {
 }
 
 proc pin {net x y {layer 3}} {
-    global row_pins net_order
+    global row_pins
     if {$layer < 3} {
         stack $x $y $layer 3
     }
     lappend row_pins [list $net $x $y]
-    if {[lsearch -exact $net_order $net] < 0} {
-        lappend net_order $net
-    }
 }
 
 # the generators need internal units, so microns are read only here
@@ -76,9 +72,10 @@ proc place {cell x y} {
     return $bbox
 }
 
-# bottom-aligned placement: the cell is shifted so that its box starts at (left, base)
+# the cell is placed once at the origin to learn its box, then again with its box at (left, base)
+# the generators leave their own cell in edit, so the top cell is loaded again first
 proc place_at {cell left base} {
-    global row_cells top
+    global top
     load $top
     box 0um 0um 0um 0um
     set instance [getcell $cell child 0 0]
@@ -107,6 +104,7 @@ proc mos {type params left base drain gate source body} {
     set cell [magic::gencell_makecell $kit$type w $w l $l nf $nf m 1 guard 1 viagb 100]
     lassign [place_at $cell $left $base] x y bbox
     lassign $bbox x1 y1 x2 y2
+    # finger pitch, gate pad and ring offsets as the generators draw them
     set pitch [expr {$l + 0.29}]
     set pfet [string match pfet* $type]
     set pad_offset [expr {$pfet ? 0.32 : 0.275}]
@@ -160,8 +158,8 @@ proc resistors {length units left base} {
     return [expr {[lindex $bbox 2] + $cell_gap}]
 }
 
-# mim capacitor: top plate (first net) and bottom plate are both lifted over the cap
-# and dropped to third metal at least 1.34 um from the cap edge (capm spacing to met3)
+# both plates are taken up on fourth metal and down to third metal 1.8 um past the cap edge,
+# because other third metal must keep 1.34 um from capm
 proc mim {size top_plate bottom_plate left base} {
     global kit cell_gap
     set cell [magic::gencell_makecell ${kit}cap_mim_m3_1 w $size l $size]
