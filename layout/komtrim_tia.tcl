@@ -310,10 +310,11 @@ foreach order {
 }
 
 # spines on third metal join each net's tracks at the left edge
-# the high-impedance and output nets take the spines nearest the devices
+# the high-impedance and output nets take the spines nearest the devices,
+# with VSS between the two sides to keep x1 and x2 apart
 set ports {VDD VSS SUMP SUMN OUTP OUTN FBP FBN VCM IB_TIA}
 set spine_x -3.0
-foreach net [concat {X1 X2 OUTP OUTN Z1 Z2 VG SN} [lsort [dict keys $tracks]]] {
+foreach net [concat {OUTN Z1 X1 VSS X2 Z2 OUTP} [lsort [dict keys $tracks]]] {
     if {[info exists placed($net)]} {
         continue
     }

@@ -22,7 +22,7 @@ Multiplied devices of the schematic are drawn as fingers of the same unit, and L
 
 ## Wiring
 
-Drains are strapped on metal 2 above each cell and sources below it, and the gate pads are joined on metal 1 along the top of the cell. Every terminal rises on metal 3 to a track of its own net on metal 4 in the channel above its row. The tracks of one net in different rows are joined by a metal 3 spine at the left edge of the cell, where the ports are labelled on metal 4. X1, X2, OUTP, OUTN, Z1 and Z2 take the spines nearest the devices to keep their tracks short.
+Drains are strapped on metal 2 above each cell and sources below it, and the gate pads are joined on metal 1 along the top of the cell. Every terminal rises on metal 3 to a track of its own net on metal 4 in the channel above its row. The tracks of one net in different rows are joined by a metal 3 spine at the left edge of the cell, where the ports are labelled on metal 4. X1, X2, OUTP, OUTN, Z1 and Z2 take the spines nearest the devices to keep their tracks short, and the VSS spine is placed between the two sides, which halves the coupling from X1 to X2 (about 5 fF extracted).
 
 The CMFB and way-out rows are tables of device size and nets. A resize in the schematic is made by changing the size variables beside those tables (`sense`, `reference_half`, `load`, `cmfb_diode`, `tail`, `follower`) or the rows of the tables.
 
@@ -35,6 +35,6 @@ The results below were given by `signoff run signoff/komtrim_tia.toml --only drc
 | drc | no violation in the PDK's KLayout deck and in Magic's full rules |
 | lvs | 42 devices and 10 ports match |
 | area | 36796 um2 |
-| wiring capacitance | 2043 fF |
+| wiring capacitance | 2049 fF |
 
-Magic extracts about 55 fF between the plates of every 25 x 25 um MIM capacitor in addition to the capacitor device (a lone generator cell extracted the same), so SUMP to FBP and SUMN to FBN carry about 240 fF each as wiring, about 4.6 % on top of CF1 and CF2. On the first-stage outputs the extracted wiring is about 88 fF (X1, X2), and on the outputs about 140 fF (OUTP, OUTN), against the 10 fF and 30 fF that the schematic estimated before the layout existed.
+Magic extracts about 55 fF between the plates of every 25 x 25 um MIM capacitor in addition to the capacitor device (a lone generator cell extracted the same), so SUMP to FBP and SUMN to FBN carry about 240 fF each as wiring, about 4.6 % on top of CF1 and CF2. On the first-stage outputs the extracted wiring is about 87 fF (X1, X2), and on the outputs 123 to 140 fF (OUTN, OUTP), against the 10 fF and 30 fF that the schematic estimated before the layout existed.
