@@ -1,4 +1,4 @@
-set kit sky130::sky130_fd_pr__
+set generator sky130::sky130_fd_pr__
 drc off
 load komtrim_tia
 set top komtrim_tia
@@ -17,23 +17,23 @@ proc grid {v} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    set xa [grid [expr {min($x1, $x2)}]]
-    set xb [grid [expr {max($x1, $x2)}]]
-    set ya [grid [expr {min($y1, $y2)}]]
-    set yb [grid [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
+    set x_low [grid [expr {min($x1, $x2)}]]
+    set x_high [grid [expr {max($x1, $x2)}]]
+    set y_low [grid [expr {min($y1, $y2)}]]
+    set y_high [grid [expr {max($y1, $y2)}]]
+    box ${x_low}um ${y_low}um ${x_high}um ${y_high}um
     paint $layer
 }
 
 proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc wire {layer width x1 y1 x2 y2} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # metals first, then the cuts, so that the stacked contacts compose
@@ -97,11 +97,11 @@ proc bulk {net bbox inset} {
 
 # drains are strapped above the device and sources below it, gates along the top pads
 proc mos {type params left base drain gate source body} {
-    global kit cell_gap
+    global generator cell_gap
     set w [dict get $params w]
     set l [dict get $params l]
     set nf [dict get $params nf]
-    set cell [magic::gencell_makecell $kit$type w $w l $l nf $nf m 1 guard 1 viagb 100]
+    set cell [magic::gencell_makecell $generator$type w $w l $l nf $nf m 1 guard 1 viagb 100]
     lassign [place_at $cell $left $base] x y bbox
     lassign $bbox x1 y1 x2 y2
     # finger pitch, gate pad and ring offsets as the generators draw them
@@ -114,14 +114,14 @@ proc mos {type params left base drain gate source body} {
     set drains {}
     set sources {}
     for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
-        stack $xs $y 1 2
+        set x_stripe [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        stack $x_stripe $y 1 2
         if {$i % 2 == 0} {
-            wire m2 0.3 $xs $y $xs $y_drain
-            lappend drains $xs
+            wire m2 0.3 $x_stripe $y $x_stripe $y_drain
+            lappend drains $x_stripe
         } else {
-            wire m2 0.3 $xs $y $xs $y_source
-            lappend sources $xs
+            wire m2 0.3 $x_stripe $y $x_stripe $y_source
+            lappend sources $x_stripe
         }
     }
 
@@ -141,17 +141,17 @@ proc mos {type params left base drain gate source body} {
 
 # a row of identical res_high_po units, one net pair a unit, each head wired on its own
 proc resistors {length units left base} {
-    global kit res_pitch cell_gap
+    global generator res_pitch cell_gap
     set nx [llength $units]
-    set cell [magic::gencell_makecell ${kit}res_high_po_1p41 l $length nx $nx guard 1 viagb 100]
+    set cell [magic::gencell_makecell ${generator}res_high_po_1p41 l $length nx $nx guard 1 viagb 100]
     lassign [place_at $cell $left $base] x y bbox
     set head [expr {$length / 2.0 + 0.9975}]
     set j 0
     foreach unit $units {
         lassign $unit upper lower
-        set c [expr {$x + ($j - ($nx - 1) / 2.0) * $res_pitch}]
-        pin $upper [expr {$c - 0.4}] [expr {$y + $head}] 1
-        pin $lower [expr {$c + 0.4}] [expr {$y - $head}] 1
+        set x_unit [expr {$x + ($j - ($nx - 1) / 2.0) * $res_pitch}]
+        pin $upper [expr {$x_unit - 0.4}] [expr {$y + $head}] 1
+        pin $lower [expr {$x_unit + 0.4}] [expr {$y - $head}] 1
         incr j
     }
     bulk VSS $bbox 0.21
@@ -161,8 +161,8 @@ proc resistors {length units left base} {
 # both plates are taken up on fourth metal and down to third metal 1.8 um past the cap edge,
 # because other third metal must keep 1.34 um from capm
 proc mim {size top_plate bottom_plate left base} {
-    global kit cell_gap
-    set cell [magic::gencell_makecell ${kit}cap_mim_m3_1 w $size l $size]
+    global generator cell_gap
+    set cell [magic::gencell_makecell ${generator}cap_mim_m3_1 w $size l $size]
     lassign [place_at $cell $left $base] x y bbox
     set half [expr {$size / 2.0}]
     set y_pin [expr {$y + $half + 1.8}]
@@ -184,23 +184,21 @@ proc channel {} {
     foreach bbox $row_cells {
         set top [expr {max($top, [lindex $bbox 3])}]
     }
-    foreach p $row_pins {
-        set top [expr {max($top, [lindex $p 2])}]
-    }
     set nets {}
-    foreach p $row_pins {
-        if {[lsearch -exact $nets [lindex $p 0]] < 0} {
-            lappend nets [lindex $p 0]
+    foreach entry $row_pins {
+        set top [expr {max($top, [lindex $entry 2])}]
+        if {[lsearch -exact $nets [lindex $entry 0]] < 0} {
+            lappend nets [lindex $entry 0]
         }
     }
     set y0 [grid [expr {$top + 1.2}]]
-    foreach p $row_pins {
-        lassign $p net x y
-        set yt [expr {$y0 + [lsearch -exact $nets $net] * $track_pitch}]
-        wire m3 0.4 $x $y $x $yt
-        stack $x $yt 3 4
-        set reach [expr {[dict exists $tracks $net $yt] ? max($x, [dict get $tracks $net $yt]) : $x}]
-        dict set tracks $net $yt $reach
+    foreach entry $row_pins {
+        lassign $entry net x y
+        set y_track [expr {$y0 + [lsearch -exact $nets $net] * $track_pitch}]
+        wire m3 0.4 $x $y $x $y_track
+        stack $x $y_track 3 4
+        set reach [expr {[dict exists $tracks $net $y_track] ? max($x, [dict get $tracks $net $y_track]) : $x}]
+        dict set tracks $net $y_track $reach
     }
     set row_pins {}
     set row_cells {}
@@ -320,9 +318,9 @@ foreach net [concat {OUTN Z1 X1 VSS X2 Z2 OUTP} [lsort [dict keys $tracks]]] {
     }
     set placed($net) 1
     set levels [lsort -real [dict keys [dict get $tracks $net]]]
-    foreach yt $levels {
-        wire m4 0.4 $spine_x $yt [dict get $tracks $net $yt] $yt
-        stack $spine_x $yt 3 4
+    foreach y_track $levels {
+        wire m4 0.4 $spine_x $y_track [dict get $tracks $net $y_track] $y_track
+        stack $spine_x $y_track 3 4
     }
     wire m3 0.4 $spine_x [lindex $levels 0] $spine_x [lindex $levels end]
     set spine($net) [list $spine_x [lindex $levels 0]]
