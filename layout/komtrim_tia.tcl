@@ -21,7 +21,7 @@ proc rect {layer x1 y1 x2 y2} {
     set x_high [grid [expr {max($x1, $x2)}]]
     set y_low [grid [expr {min($y1, $y2)}]]
     set y_high [grid [expr {max($y1, $y2)}]]
-    box ${x_low}um ${y_low}um ${x_high}um ${y_high}um
+    box values ${x_low}um ${y_low}um ${x_high}um ${y_high}um
     paint $layer
 }
 
@@ -66,7 +66,7 @@ proc bbox_of {instance} {
 
 proc place {cell x y} {
     global row_cells
-    box ${x}um ${y}um ${x}um ${y}um
+    box values ${x}um ${y}um ${x}um ${y}um
     set bbox [bbox_of [getcell $cell child 0 0]]
     lappend row_cells $bbox
     return $bbox
@@ -77,7 +77,7 @@ proc place {cell x y} {
 proc place_at {cell left base} {
     global top
     load $top
-    box 0um 0um 0um 0um
+    box values 0um 0um 0um 0um
     set instance [getcell $cell child 0 0]
     set bbox [bbox_of $instance]
     select cell $instance
@@ -335,7 +335,7 @@ foreach net $ports {
     }
     lassign $spine($net) x y
     square m4 $x $y 0.5
-    box [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
+    box values [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
     label $net c metal4
     port make $index
     incr index
