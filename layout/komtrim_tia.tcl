@@ -222,18 +222,6 @@ foreach {top_plate bottom_plate} {SUMN FBN SUMP FBP SUMN FBN SUMP FBP} {
 set left [mim 16 Z2 OUTP $left $base]
 set base [channel]
 
-# rf, tap string and rs1 as one row of units, mirrored about rs1
-set unit_length 19.15
-set left 0.0
-set left [resistors $unit_length {
-    {VSS VSS} {TP1 FBP} {TP2 TP1} {GP TP2} {TM GP} {SUMP FBP} {S2 S1}
-    {SUMN FBN} {GN TM} {TN2 GN} {TN1 TN2} {FBN TN1} {VSS VSS}
-} $left $base]
-
-# nulling resistors
-set left [resistors 18 {{VSS VSS} {Z1 X1} {Z2 X2} {VSS VSS}} $left $base]
-set base [channel]
-
 # triode sense and reference strings, mirrored about the row centre
 set sense {w 0.42 l 0.9 nf 5}           ;# msp and msn, mult 5 of 0.42/0.9 as fingers
 set reference_half {w 0.42 l 0.9 nf 5}  ;# mr mult 10, split in halves placed either side of the sense pair
@@ -276,6 +264,16 @@ foreach {type size drain gate source} {
 } {
     set left [mos $type [set $size] $left $base $drain $gate $source VSS]
 }
+
+# nulling resistors
+set left [resistors 18 {{VSS VSS} {Z1 X1} {Z2 X2} {VSS VSS}} $left $base]
+
+# rf, tap string and rs1 as one row of units, mirrored about rs1
+set unit_length 19.15
+set left [resistors $unit_length {
+    {VSS VSS} {TP1 FBP} {TP2 TP1} {GP TP2} {TM GP} {SUMP FBP} {S2 S1}
+    {SUMN FBN} {GN TM} {TN2 GN} {TN1 TN2} {FBN TN1} {VSS VSS}
+} $left $base]
 set base [channel]
 
 # pmos sources on the 8/1 finger of the ib_tia diode, mirrored about the diode

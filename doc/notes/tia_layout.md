@@ -4,7 +4,7 @@ The core `komtrim_tia` is drawn by `layout/komtrim_tia.tcl`, a Magic script that
 
 ## Placement
 
-The devices are placed in eight rows, from the bottom: two rows of MIM capacitors, one row of res_high_po_1p41 units, the thick-oxide triode strings, the NMOS loads and drivers, the PMOS current sources, and two rows of the input pair. Every transistor cell has a guard ring of its own from the generator. The PMOS input units each sit in their own well, because the bulk of M1, M2 and the replica is its tail node (S1, S2, S3) and not VDD. Dummies are tied to VDD (PMOS) or VSS (NMOS and resistors), so LVS drops them as shorted devices.
+The devices are placed in seven rows, from the bottom: two rows of MIM capacitors, the thick-oxide triode strings, the NMOS loads and drivers with the res_high_po_1p41 units beside them, the PMOS current sources, and two rows of the input pair. Every transistor cell has a guard ring of its own from the generator. The PMOS input units each sit in their own well, because the bulk of M1, M2 and the replica is its tail node (S1, S2, S3) and not VDD. Dummies are tied to VDD (PMOS) or VSS (NMOS and resistors), so LVS drops them as shorted devices.
 
 Multiplied devices of the schematic are drawn as fingers of the same unit, and LVS merges them back. MR1A to MR2B are split into two cells each, so that the halves can be mirrored about the centre of the triode row.
 
@@ -22,7 +22,7 @@ Multiplied devices of the schematic are drawn as fingers of the same unit, and L
 
 ## Wiring
 
-Drains are strapped on metal 2 above each cell and sources below it, and the gate pads are joined on metal 1 along the top of the cell. Every terminal rises on metal 3 to a track of its own net on metal 4 in the channel above its row. The tracks of one net in different rows are joined by a metal 3 spine at the left edge of the cell, where the ports are labelled on metal 4. X1, X2, OUTP, OUTN, Z1 and Z2 take the spines nearest the devices to keep their tracks short, and the VSS spine is placed between the two sides, which halves the coupling from X1 to X2 (about 5 fF extracted).
+Drains are strapped on metal 2 above each cell and sources below it, and the gate pads are joined on metal 1 along the top of the cell. Every terminal rises on metal 3 to a track of its own net on metal 4 in the channel above its row. The tracks of one net in different rows are joined by a metal 3 spine at the left edge of the cell, where the ports are labelled on metal 4. X1, X2, OUTP, OUTN, Z1 and Z2 take the spines nearest the devices to keep their tracks short, and the VSS spine is placed between the two sides, which halves the coupling from X1 to X2 (about 6 fF extracted).
 
 The CMFB and way-out rows are tables of device size and nets. A resize in the schematic is made by changing the size variables beside those tables (`sense`, `reference_half`, `load`, `cmfb_diode`, `tail`, `follower`) or the rows of the tables.
 
@@ -34,7 +34,7 @@ The results below were given by `signoff run signoff/komtrim_tia.toml --only drc
 |---|---|
 | drc | no violation in the PDK's KLayout deck and in Magic's full rules |
 | lvs | 42 devices and 10 ports match |
-| area | 36796 um2 |
-| wiring capacitance | 2049 fF |
+| area | 33701 um2 |
+| wiring capacitance | 2174 fF |
 
-Magic extracts about 55 fF between the plates of every 25 x 25 um MIM capacitor in addition to the capacitor device (a lone generator cell extracted the same), so SUMP to FBP and SUMN to FBN carry about 240 fF each as wiring, about 4.6 % on top of CF1 and CF2. On the first-stage outputs the extracted wiring is about 87 fF (X1, X2), and on the outputs 123 to 140 fF (OUTN, OUTP), against the 10 fF and 30 fF that the schematic estimated before the layout existed.
+Magic extracts about 55 fF between the plates of every 25 x 25 um MIM capacitor in addition to the capacitor device (a lone generator cell extracted the same), so SUMP to FBP and SUMN to FBN carry 241 fF and 251 fF as wiring, about 5 % on top of CF1 and CF2. On the first-stage outputs the extracted wiring is about 83 fF (X1, X2), and on the outputs 123 to 141 fF (OUTN, OUTP), against the 10 fF and 30 fF that the schematic estimated before the layout existed.
