@@ -74,3 +74,16 @@ build/layout/komtrim_tia.gds: layout/komtrim_tia.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/komtrim_tia.tcl > komtrim_tia.log 2>&1
 	test -s $@ || { tail -20 build/layout/komtrim_tia.log; exit 1; }
+
+# crossings of the specification's ranges, run once outside CI
+CROSSINGS := signoff/crossings/komtrim_crossings.toml
+CROSSING_CORNERS := ss_cold_rhigh,ff_hot,ff_cold_rhigh,ss_cold_hivdd
+CROSSING_SWEEPS ?=
+CROSSING_RUN := --samples 0 -j 2
+
+.PHONY: crossings
+crossings: all
+	signoff sim $(CROSSINGS) idd highstart trim --corner $(CROSSING_CORNERS) $(CROSSING_RUN) --out build/crossings/operating
+	signoff sim $(CROSSINGS) loop vi_loop --corner $(CROSSING_CORNERS) $(CROSSING_RUN) --at gtrim=16 --at otrim=0 --out build/crossings/loops
+	signoff sim $(CROSSINGS) startup --corner $(CROSSING_CORNERS) $(CROSSING_RUN) --at ramp_us=1 --out build/crossings/startup
+	$(if $(CROSSING_SWEEPS),signoff sim $(CROSSINGS) dcsweep --corner $(CROSSING_SWEEPS) $(CROSSING_RUN) --at gtrim=16 --at otrim=0 --out build/crossings/dcsweep)
