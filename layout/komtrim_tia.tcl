@@ -213,6 +213,7 @@ foreach {top_plate bottom_plate} {SUMP FBP SUMN FBN SUMP FBP SUMN FBN} {
     set left [mim 25 $top_plate $bottom_plate $left $base]
 }
 set left [mim 16 Z1 OUTN $left $base]
+set left [mim 45 VR VSS $left $base]
 set base [channel]
 
 set left 0.0
@@ -229,12 +230,12 @@ set dummy_nvt {w 0.42 l 0.9 nf 5}
 set left 0.0
 foreach {size drain gate source} {
     dummy_nvt VSS VSS VSS
-    reference_half R1 VCM RA  reference_half RA VCM VSS
+    reference_half R1 VR RA  reference_half RA VR VSS
     sense SN GP SP  sense SP GP VSS
-    reference_half R2 VCM RB  reference_half RB VCM VSS
-    reference_half RB VCM VSS  reference_half R2 VCM RB
+    reference_half R2 VR RB  reference_half RB VR VSS
+    reference_half RB VR VSS  reference_half R2 VR RB
     sense SM GN VSS  sense SN GN SM
-    reference_half RA VCM VSS  reference_half R1 VCM RA
+    reference_half RA VR VSS  reference_half R1 VR RA
     dummy_nvt VSS VSS VSS
 } {
     set left [mos nfet_03v3_nvt [set $size] $left $base $drain $gate $source VSS]
@@ -245,22 +246,13 @@ set base [channel]
 set driver {w 7.5 l 0.5 nf 4}      ;# mn 30/0.5 as four fingers
 set load {w 8 l 4 nf 2}            ;# ml 16/4 as two fingers, same as md
 set cmfb_diode {w 8 l 4 nf 2}      ;# md 16/4
-set follower {w 1 l 1 nf 1}        ;# mf 1/1
 set left 0.0
 foreach {type size drain gate source} {
-    nfet_01v8 driver OUTN X1 VSS
+    nfet_01v8_lvt driver OUTN X1 VSS
     nfet_01v8_lvt load X1 VG R1
     nfet_01v8_lvt cmfb_diode VG VG SN
     nfet_01v8_lvt load X2 VG R2
-    nfet_01v8 driver OUTP X2 VSS
-} {
-    set left [mos $type [set $size] $left $base $drain $gate $source VSS]
-}
-
-# way out of both outputs high
-foreach {type size drain gate source} {
-    nfet_01v8 follower VDD GN X1
-    nfet_01v8 follower VDD GP X2
+    nfet_01v8_lvt driver OUTP X2 VSS
 } {
     set left [mos $type [set $size] $left $base $drain $gate $source VSS]
 }
@@ -280,11 +272,37 @@ set base [channel]
 set output_source {w 8 l 1 nf 30}  ;# mp mult 30
 set tail {w 8 l 1 nf 3}            ;# mt mult 3
 set bias_diode {w 8 l 1 nf 2}      ;# mpb mult 2
+set detector_tail {w 8 l 1 nf 1}   ;# mt5 8/1
+set integrator_tail {w 2 l 1 nf 1} ;# mt4 2/1
 set left 0.0
 foreach {size drain} {
-    output_source OUTN  tail S1  tail S3  bias_diode IB_TIA  tail S2  output_source OUTP
+    output_source OUTN  tail S1  tail S3  integrator_tail SC  bias_diode IB_TIA
+    detector_tail SH  tail S2  output_source OUTP
 } {
     set left [mos pfet_01v8_lvt [set $size] $left $base $drain IB_TIA VDD VDD]
+}
+set base [channel]
+
+# integrator pair as ABBA halves between dummies, then its mirror and the high-state detector
+set integrator_half {w 8 l 4 nf 2}   ;# mca and mcb 32/4, two cells each
+set mirror {w 2 l 16 nf 1}           ;# mcd and mcm 2/16
+set detector_sense {w 8 l 1 nf 8}    ;# mha 64/1
+set detector_lift {w 0.5 l 1 nf 1}   ;# mhb1 and mhb2 0.5/1
+set left 0.0
+foreach {type size drain gate source body} {
+    pfet_01v8_lvt integrator_half VDD VDD VDD VDD
+    pfet_01v8_lvt integrator_half VR TM SC SC
+    pfet_01v8_lvt integrator_half CD VCM SC SC
+    pfet_01v8_lvt integrator_half CD VCM SC SC
+    pfet_01v8_lvt integrator_half VR TM SC SC
+    pfet_01v8_lvt integrator_half VDD VDD VDD VDD
+    nfet_01v8 mirror CD CD VSS VSS
+    nfet_01v8 mirror VR CD VSS VSS
+    pfet_01v8_lvt detector_lift X1 VCM SH SH
+    pfet_01v8_lvt detector_lift X2 VCM SH SH
+    pfet_01v8_lvt detector_sense VSS TM SH SH
+} {
+    set left [mos $type [set $size] $left $base $drain $gate $source $body]
 }
 set base [channel]
 

@@ -79,14 +79,6 @@ sch.mos(LVT, "MHA", 64, 1, "VSS", "TM", "SH", "SH", "64 times mhb1 plus mhb2, ho
 sch.mos(LVT, "MHB1", 0.5, 1, "X1", "VCM", "SH", "SH", "lifts x1 once tm is well above vcm")
 sch.mos(LVT, "MHB2", 0.5, 1, "X2", "VCM", "SH", "SH", "lifts x2, same size as mhb1")
 
-sch.section("wire load")
-sch.wire_load("CW1", "20f", "SUMP")
-sch.wire_load("CW2", "20f", "SUMN")
-sch.wire_load("CW3", "30f", "OUTP")
-sch.wire_load("CW4", "30f", "OUTN")
-sch.wire_load("CW5", "10f", "X1")
-sch.wire_load("CW6", "10f", "X2")
-
 sch.note("cmfb sign chain: voc up, sense strings conduct more, sn and vg fall,\n"
          "ml1 and ml2 sink less, x1 and x2 rise, mn1 and mn2 sink more, voc falls")
 sch.note("integrator sign chain: tm up, vr falls, reference strings conduct less,\n"
