@@ -10,7 +10,7 @@ PARAMS_komtrim_csc := units=1
 
 .PHONY: all setup schematics schematic-sources logic array demo test signoff clean
 
-all: schematic-sources schematics logic array
+all: schematic-sources schematics logic array layout
 
 # the committed schematics must be what their scripts type
 schematic-sources:

@@ -324,11 +324,11 @@ foreach order {
 }
 
 # spines on third metal join each net's tracks at the left edge
-# the high-impedance and output nets take the spines nearest the devices,
-# with VSS between the two sides to keep x1 and x2 apart
+# the cmfb path (vg, sn and the sense taps) takes the spines nearest the devices, because wiring
+# on vg costs the common-mode loop about 5 deg of margin at ss_cold. VSS sits between x1 and x2
 set ports {VDD VSS SUMP SUMN OUTP OUTN FBP FBN VCM IB_TIA}
 set spine_x -3.0
-foreach net [concat {OUTN Z1 X1 VSS X2 Z2 OUTP} [lsort [dict keys $tracks]]] {
+foreach net [concat {VG SN GP GN TM OUTN Z1 X1 VSS X2 Z2 OUTP} [lsort [dict keys $tracks]]] {
     if {[info exists placed($net)]} {
         continue
     }
