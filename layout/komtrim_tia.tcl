@@ -324,8 +324,8 @@ foreach order {
 }
 
 # spines on third metal join each net's tracks at the left edge
-# the cmfb path (vg, sn and the sense taps) takes the spines nearest the devices, because wiring
-# on vg costs the common-mode loop about 5 deg of margin at ss_cold. VSS sits between x1 and x2
+# vg, sn and the sense taps take the spines nearest the devices, because wiring on vg costs the
+# common-mode loop several degrees of margin at ss_cold. VSS runs between x1 and x2 to keep them apart.
 set ports {VDD VSS SUMP SUMN OUTP OUTN FBP FBN VCM IB_TIA}
 set spine_x -3.0
 foreach net [concat {VG SN GP GN TM OUTN Z1 X1 VSS X2 Z2 OUTP} [lsort [dict keys $tracks]]] {
