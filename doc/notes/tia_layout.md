@@ -1,40 +1,77 @@
 # Layout of the tia core
 
-The core `komtrim_tia` is drawn by `layout/komtrim_tia.tcl`, a Magic script that places the PDK's own device generators (the `sky130::` procedures) and wires them with plain rectangles. `make layout` runs it in `build/layout/` and writes `build/layout/komtrim_tia.gds`. The picture `doc/komtrim_tia_layout.png` is written from that GDS by `$PYTHON_EXE tools/layout_png.py`.
+The core `komtrim_tia` is drawn by `layout/komtrim_tia.tcl`, a Magic script that places the PDK's own device generators (the `sky130::` procedures) and wires them with plain rectangles. `make layout` runs it in `build/layout/` and writes `build/layout/komtrim_tia.gds`, and `make all` includes that target. The picture `doc/komtrim_tia_layout.png` is written from that GDS by `$PYTHON_EXE tools/layout_png.py`.
 
 ## Placement
 
-The devices are placed in seven rows, from the bottom: two rows of MIM capacitors, the thick-oxide triode strings, the NMOS loads and drivers with the res_high_po_1p41 units beside them, the PMOS current sources, and two rows of the input pair. Every transistor cell has a guard ring of its own from the generator. The PMOS input units each sit in their own well, because the bulk of M1, M2 and the replica is its tail node (S1, S2, S3) and not VDD. Dummies are tied to VDD (PMOS) or VSS (NMOS and resistors), so LVS drops them as shorted devices.
+The devices are placed in eight rows, from the bottom: two rows of MIM capacitors (CI at the end of the first), the thick-oxide triode strings, the NMOS loads and drivers with the res_high_po_1p41 units beside them, the PMOS current sources, the CMFB integrator with the high-state detector, and two rows of the input pair. Every transistor cell has a guard ring of its own from the generator. The PMOS input units each sit in their own well, because the bulk of M1, M2 and the replica is its tail node (S1, S2, S3) and not VDD. The same holds for MCA and MCB (bulk SC) and for MHA, MHB1 and MHB2 (bulk SH). Dummies are tied to VDD (PMOS) or VSS (NMOS and resistors), so LVS drops them as shorted devices.
 
-Multiplied devices of the schematic are drawn as fingers of the same unit, and LVS merges them back. MR1A to MR2B are split into two cells each, so that the halves can be mirrored about the centre of the triode row.
+Multiplied devices of the schematic are drawn as fingers of the same unit, and LVS merges them back. MR1A to MR2B and MCA, MCB are split into two cells each, so that the halves can be placed symmetrically.
 
 ## Matched groups
 
 | group | devices | unit | arrangement |
 |---|---|---|---|
-| input pair and replica | M1, M2 (4 units each), M3A, M3B (2 units each) | pfet_01v8_lvt 10/1 as two fingers of 5 um | common centroid over two rows, rows `D M1 M2 M3A M3B M2 M1 D` and `D M2 M1 M3B M3A M1 M2 D` |
+| input pair and replica | M1, M2 (4 units each), M3A, M3B (2 units each) | pfet_01v8_lvt 10/1 as two fingers of 5 um | common centroid over two rows, `D M1 M2 M3A M3B M2 M1 D` above `D M2 M1 M3B M3A M1 M2 D` |
 | triode strings | MSP1, MSP2, MSN1, MSN2 (1 cell each), MR1A to MR2B (2 cells each) | nfet_03v3_nvt 0.42/0.9, five fingers a cell | one row mirrored about its centre, sense strings inside, reference halves at both sides, a dummy at each end |
 | feedback and tap string | RT1 to RT8, RF1, RF2, RS1 | res_high_po_1p41, L = 19.15 um | one row of 13 units, `D RT1 RT2 RT3 RT4 RF1 RS1 RF2 RT5 RT6 RT7 RT8 D`, mirrored about RS1 |
 | nulling resistors | RZ1, RZ2 | res_high_po_1p41, L = 18 um | `D RZ1 RZ2 D` |
-| feedback capacitors | CF1, CF2 (4 plates each) | cap_mim_m3_1 25 x 25 um | crossed over two rows, `CF1 CF2 CF1 CF2` above `CF2 CF1 CF2 CF1` |
-| first-stage loads | ML1, MD, ML2 | nfet_01v8_lvt 16/4 as two fingers | MD between the loads, drivers MN1 and MN2 outside them |
-| PMOS sources | MP1, MT1, MT3, MPB, MT2, MP2 | pfet_01v8_lvt 8/1 fingers | in that order, mirrored about the bias diode |
+| feedback capacitors | CF1, CF2 (4 plates each) | cap_mim_m3_1 25 x 25 um | crossed over two rows, `CF1 CF2 CF1 CF2` below `CF2 CF1 CF2 CF1` |
+| integrator pair | MCA, MCB (2 cells each) | pfet_01v8_lvt 16/4 as two fingers of 8 um | `D MCA MCB MCB MCA D` |
+| integrator mirror | MCD, MCM | nfet_01v8 2/16 | side by side, same orientation |
+| detector lift pair | MHB1, MHB2 | pfet_01v8_lvt 0.5/1 | side by side, MHA beside them |
+| first-stage loads | ML1, MD, ML2 | nfet_01v8_lvt 16/4 as two fingers | MD between the loads, drivers MN1 and MN2 (nfet_01v8_lvt) outside them |
+| PMOS sources | MP1, MT1, MT3, MT4, MPB, MT5, MT2, MP2 | pfet_01v8_lvt 8/1 fingers (MT4 2/1) | in that order about the bias diode |
 
 ## Wiring
 
-Drains are strapped on metal 2 above each cell and sources below it, and the gate pads are joined on metal 1 along the top of the cell. Every terminal rises on metal 3 to a track of its own net on metal 4 in the channel above its row. The tracks of one net in different rows are joined by a metal 3 spine at the left edge of the cell, where the ports are labelled on metal 4. X1, X2, OUTP, OUTN, Z1 and Z2 take the spines nearest the devices to keep their tracks short, and the VSS spine is placed between the two sides, which halves the coupling from X1 to X2 (about 6 fF extracted).
+Drains are strapped on metal 2 above each cell and sources below it, and the gate pads are joined on metal 1 along the top of the cell. Every terminal rises on metal 3 to a track of its own net on metal 4 in the channel above its row. The tracks of one net in different rows are joined by a metal 3 spine at the left edge of the cell, where the ports are labelled on metal 4.
 
-The CMFB and way-out rows are tables of device size and nets. A resize in the schematic is made by changing the size variables beside those tables (`sense`, `reference_half`, `load`, `cmfb_diode`, `tail`, `follower`) or the rows of the tables.
+The spines nearest the devices belong to VG, SN, GP, GN and TM, then to OUTN, Z1, X1, VSS, X2, Z2 and OUTP. VG comes first because its wiring is the largest layout cost to the common-mode loop (see the note on the common-mode margin of the core at ss_cold). VSS runs between the spines of X1 and X2, which keeps their coupling near 4 fF.
+
+The rows are tables of device size and nets. A resize in the schematic is made by changing the size variables beside those tables or the rows of the tables.
 
 ## Sign-off
 
-The results below were given by `signoff run signoff/komtrim_tia.toml --only drc,lvs,pex` on the layout of this commit.
+The results below were given by `signoff run signoff/komtrim_tia.toml -j 2` at commit 8ad2454, which reported SIGNOFF PASS.
 
 | check | result |
 |---|---|
 | drc | no violation in the PDK's KLayout deck and in Magic's full rules |
-| lvs | 42 devices and 10 ports match |
-| area | 33701 um2 |
-| wiring capacitance | 2174 fF |
+| lvs | 50 devices and 10 ports match |
+| area | 51324 um2 |
+| wiring capacitance | 2786 fF |
+| planted fault `reference_gate_on_vcm` | caught by lvs |
 
-Magic extracts about 55 fF between the plates of every 25 x 25 um MIM capacitor in addition to the capacitor device (a lone generator cell extracted the same), so SUMP to FBP and SUMN to FBN carry 241 fF and 251 fF as wiring, about 5 % on top of CF1 and CF2. On the first-stage outputs the extracted wiring is about 83 fF (X1, X2), and on the outputs 123 to 141 fF (OUTN, OUTP), against the 10 fF and 30 fF that the schematic estimated before the layout existed.
+The bench core_loop on the extracted core gave these figures in the same run (worst over codes 0, 128 and 255, limit 55 deg for both margins).
+
+| corner | pm_dm_deg | pm_cm_deg | ugf_dm_mhz | ugf_cm_mhz |
+|---|---|---|---|---|
+| tt | 91.1 | 71.8 | 42.1 | 3.87 |
+| ss_hot | 93.7 | 66.8 | 31.4 | 3.89 |
+| ss_hot_rlow | 86.7 | 67.0 | 33.2 | 3.96 |
+| ss_cold | 86.6 | 56.3 | 50.6 | 4.51 |
+| ff_cold | 88.1 | 72.9 | 53.2 | 3.78 |
+
+## Extracted capacitance
+
+| net | wiring (fF) | of which to the other plate of CF1 or CF2 (fF) |
+|---|---|---|
+| SUMP | 372 | 242 |
+| SUMN | 372 | 251 |
+| X1 | 110 | |
+| X2 | 105 | |
+| OUTP | 143 | |
+| OUTN | 134 | |
+| VG | 90 | |
+
+Magic extracts about 60 fF between the plates of every 25 x 25 um MIM capacitor in addition to the capacitor device (a lone generator cell extracted the same), so SUMP to FBP and SUMN to FBN carry about 5 % on top of CF1 and CF2. The schematic estimated 20 fF on the summing nodes, 10 fF on X1 and X2 and 30 fF on the outputs before the layout existed. Those estimates (CW1 to CW6) have been removed from the schematic, and `signoff/komtrim.toml` gives komtrim_tia its layout, so every bench of the whole DAC simulates the extracted core.
+
+## Whole DAC on the extracted core
+
+| bench | command | figures |
+|---|---|---|
+| loop | `signoff sim signoff/komtrim.toml loop --corner tt --at gtrim=16 --at otrim=0 -j 1` | pm_dm_deg 91.06, pm_cm_deg 72.26, ugf_dm_mhz 42.18, ugf_cm_mhz 3.85, ugf_ratio 0.083 |
+| step | `signoff sim signoff/komtrim.toml step --corner tt -j 1` | settle_ns 152.6 (rise 149.5, fall 152.6), sum_dip_mv 83.9, early_mv 0.007 |
+
+Both were run at commit a5cd9e1, whose layout is the same as that of 8ad2454. The netlist that ngspice read holds the Magic extraction of komtrim_tia and the schematics of the other leaf cells. settle and the stretch row settle_fast (120 ns) are judged at tt only here, and ugf_ratio (a stretch row) is missed.
