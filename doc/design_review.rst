@@ -139,9 +139,11 @@ corner unless the row says otherwise.
    * - R2
      - Settling and phase margin are never judged on the extracted core.
      - serious
-     - A configuration of kind analog for the drawn tia, with step and loop at the same limits.
-     - not built yet
-     - Not built yet: the drawn core is listed in signoff/pending.
+     - A configuration of kind analog for the drawn tia, and its layout in every bench of the
+       whole DAC.
+     - core_loop (rows core_pm_dm, core_pm_cm); step and loop of signoff/komtrim.toml
+     - Extracted core at every corner: core_pm_cm 56.3 deg at ss_cold (least), core_pm_dm 86.6
+       deg. Whole DAC at tt on the extracted core: settle 152.6 ns, pm_cm 72.3 deg.
    * - R3
      - A latch race is only printed, and it shortens the settling figure.
      - serious
