@@ -73,5 +73,8 @@ Magic extracts about 60 fF between the plates of every 25 x 25 um MIM capacitor 
 |---|---|---|
 | loop | `signoff sim signoff/komtrim.toml loop --corner tt --at gtrim=16 --at otrim=0 -j 1` | pm_dm_deg 91.06, pm_cm_deg 72.26, ugf_dm_mhz 42.18, ugf_cm_mhz 3.85, ugf_ratio 0.083 |
 | step | `signoff sim signoff/komtrim.toml step --corner tt -j 1` | settle_ns 152.6 (rise 149.5, fall 152.6), sum_dip_mv 83.9, early_mv 0.007 |
+| loop | `signoff sim signoff/komtrim.toml loop --corner ss_cold --at gtrim=16 --at otrim=0 -j 1` | pm_dm_deg 88.65, pm_cm_deg printed as 417.87 (57.9 after a whole turn is taken off), ugf_dm_mhz 57.55, ugf_cm_mhz 6.04 |
 
-Both were run at commit a5cd9e1, whose layout is the same as that of 8ad2454. The netlist that ngspice read holds the Magic extraction of komtrim_tia and the schematics of the other leaf cells. settle and the stretch row settle_fast (120 ns) are judged at tt only here, and ugf_ratio (a stretch row) is missed.
+The runs at tt were made at commit a5cd9e1 and the run at ss_cold at 29e3d23, whose layouts are the same. The netlist that ngspice read holds the Magic extraction of komtrim_tia and the schematics of the other leaf cells. settle and the stretch row settle_fast (120 ns) are judged at tt only here, and ugf_ratio (a stretch row) is missed.
+
+The loop benches take the phase at the unity-gain crossing as ngspice unwraps it, and in the common-mode runs it sometimes comes out one turn high. Every common-mode run of the ss_cold loop above printed a margin near 418 deg, and code 128 did the same in core_loop at every corner but ff_cold. The least over the codes then ignores that run, and a margin below 55 deg can pass when it is read one turn high. The per-code lines of the logs were read for every figure in this note. Apart from the ss_cold loop above, no margin read one turn high would have been the least of its corner.
