@@ -10,7 +10,7 @@ PARAMS_komtrim_csc := units=1
 
 .PHONY: all setup schematics schematic-sources logic array demo test signoff clean
 
-all: schematic-sources schematics logic array
+all: schematic-sources schematics logic array layout
 
 # the committed schematics must be what their scripts type
 schematic-sources:
@@ -63,6 +63,17 @@ signoff: all
 test: setup all
 	$(PYTHON) -m pytest -q tests
 	@$(RUN_SIGNOFF)
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/komtrim_tia.gds
+
+build/layout/komtrim_tia.gds: layout/komtrim_tia.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/komtrim_tia.tcl > komtrim_tia.log 2>&1
+	test -s $@ || { tail -20 build/layout/komtrim_tia.log; exit 1; }
 
 # crossings of the specification's ranges, run once outside CI
 CROSSINGS := signoff/crossings/komtrim_crossings.toml
