@@ -46,7 +46,9 @@ foreach code 0 128 255
     meas ac f_cross when gain_db=0 fall=1
     meas ac phase_cross find phase_deg at=f_cross
     if (f_cross > 0) & (phase_cross < 900) & (abs(phase_deg[0]) < 90) & (gain_db[0] > 20)
+      * the phase is unwrapped from 1 kHz, so the margin is folded back into one turn
       let pm = 180 + phase_cross
+      let pm = pm - 360*floor((pm + 180)/360)
       let ugf = f_cross/1e6
       echo "code $code mode $mode ugf_mhz $&ugf pm_deg $&pm"
       if $mode < 0
