@@ -77,4 +77,4 @@ Magic extracts about 60 fF between the plates of every 25 x 25 um MIM capacitor 
 
 The runs at tt were made at commit a5cd9e1 and the run at ss_cold at 29e3d23, whose layouts are the same. The netlist that ngspice read holds the Magic extraction of komtrim_tia and the schematics of the other leaf cells. settle and the stretch row settle_fast (120 ns) are judged at tt only here, and ugf_ratio (a stretch row) is missed.
 
-The loop benches take the phase at the unity-gain crossing as ngspice unwraps it, and in the common-mode runs it sometimes comes out one turn high. Every common-mode run of the ss_cold loop above printed a margin near 418 deg, and code 128 did the same in core_loop at every corner but ff_cold. The least over the codes then ignores that run, and a margin below 55 deg can pass when it is read one turn high. The per-code lines of the logs were read for every figure in this note. Apart from the ss_cold loop above, no margin read one turn high would have been the least of its corner.
+The loop benches took the phase at the unity-gain crossing as ngspice unwraps it from 1 kHz, and in the common-mode runs it sometimes came out one turn high (pm_cm_deg printed as 417.87 in the ss_cold run above, and at code 128 in core_loop at every corner but ff_cold). The least over the codes then ignored that run, so a margin below 55 deg could have passed. The per-code lines of the logs were read for every figure in this note, and no margin read one turn high would have been the least of its corner. `benches/loopgain.inc` now folds the margin into -180 to 180 deg, and the ss_cold loop above then printed pm_cm_deg 57.87 (commit d86357c).
