@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working cases by
-hand from kit parameters. A second reading of the plan added cases R1 to R5. Each finding below
+The plan was reviewed before design work by reviewers who had no part in it, working cases by hand
+from kit parameters. A second reading of the plan added cases R1 to R5, the work on corners and
+mismatch added C1 to C5, and the changed core was reviewed again (T1 to T4). Each finding below
 gives the failing case, its severity, the fix, and the bench or row that covers it. The status
 column says what the last recorded run showed. Every figure is from the schematic at the typical
 corner unless the row says otherwise.
@@ -31,7 +32,8 @@ corner unless the row says otherwise.
      - serious
      - A path that pulls the outputs down while Voc is high, independent of the first stage.
      - highstart (row highstart), startup
-     - Open. highstart recovers in 0.18 us at tt, but at ss_cold the dc sweep settles into a state with both outputs at 1.3 to 1.55 V from code 68 on, so a second operating point remains there. Listed in signoff/pending.
+     - Fixed by C2: a current detector in the tia steers current into X1 and X2 once the tap
+       midpoint is well above VCM. Row highop lands in the normal state at every corner.
    * - 3
      - CM loop speed. CMFB on 20 uA of first-stage current gives a CM unity gain of 0.5 to 3 MHz.
      - serious
@@ -65,7 +67,7 @@ corner unless the row says otherwise.
      - serious
      - nfet_03v3_nvt sense and reference devices.
      - dcsweep (vocm rows at every corner and trim extreme)
-     - vocm within 0.892 to 0.901 V at tt, ss_hot and ss_hot_rlow over all trims; ss_cold and ff_cold sweeps do not complete (signoff/pending). Under mismatch at tt Voc spreads from 0.82 to 0.96 V, which no row judges yet.
+     - See C3 for the common mode under mismatch; the corner figures are in the README.
    * - 8
      - Array headroom at the wrong corner. Overdrive grows hot and with low resistors, so a stack
        sized at ss, -40 C needs 0.78 V at ss, 125 C, res low.
@@ -85,7 +87,9 @@ corner unless the row says otherwise.
      - Warm-started DC sweep of the analog part with the latches transparent; operating points
        for the trim readings; transients only for step, supply current and the model.
      - the CI log's time per bench
-     - The .dc sweep re-solves every point from a cold start under the kit's ngspice setting (about 15 minutes a sweep). The sweep is now a warm-started staircase of 107 s at tt (doc/notes/dc_sweep_cold_start.md). The ff_cold sweeps still do not finish, and the whole run is longer than the 30 minutes aimed at.
+     - The .dc sweep re-solves every point from a cold start under the kit's ngspice setting
+       (about 15 minutes a sweep), so the sweep is a warm-started staircase
+       (doc/notes/dc_sweep_cold_start.md). See C1 for its code edges and the step deck.
    * - 11
      - Reset. RST_N cleared only the code register, so the driver latches powered up at random.
      - serious
@@ -163,3 +167,87 @@ corner unless the row says otherwise.
      - A MIM capacitor of 5.15 pF across each Rf (Rf Cf about 24 ns), differential unity gain 47 MHz at tt, 2 x 300 uA second stage slewing at about 50 V/us.
      - step (rows settle, sum_excursion), loop (pm_dm)
      - settle 145.1 ns and sum_dip_mv 74 at tt.
+   * - C1
+     - CI time. The staircase changed the code as a step with no breakpoint, so at ff_cold the
+       solver cut its step to about 1 ps at every code, and 20 codes took 2,125 time points
+       (sweeps ran into their 15-minute limit). The step deck's print step of 0.2 ns was also
+       its largest step. ``make demo`` still expected the 256 points of a .dc sweep.
+     - serious
+     - A pulse source marks every code edge as a breakpoint and the code ramps over 200 ps;
+       the step deck sets its largest step to 1 ns; the demo reads the staircase, prints its
+       progress, and has a test on a short case (tests/test_demo.py).
+     - the CI log's time per bench; ``make demo``
+     - 20 codes at ff_cold: 581 points and 46 s (was 1,603 points and 235 s); a whole ff_cold
+       sweep 5 min 17 s. Step at tt 2 min 44 s. ``make demo`` 4 min 28 s at 67b86cf (dcsweep
+       121 s, step 138 s).
+   * - C2
+     - Second operating point at ss_cold. The followers MF1 and MF2 could not lift X1 and X2
+       above the driver threshold at ss, -40 C, 1.62 V, so the sweep jumped to both outputs at
+       1.3 to 1.55 V at code 68 and the 1 ms start-up ended there.
+     - serious
+     - The followers are replaced by a current detector (MT5, MHA on the tap midpoint, MHB1 and
+       MHB2 on VCM) whose current goes into X1 and X2 once the midpoint is about 0.1 V above
+       VCM, so no threshold of a follower is involved.
+     - highop (own row, operating point from both outputs at 1.4 V), highstart, startup,
+       dcsweep at ss_cold
+     - highop Voc 0.8979 to 0.8987 V at the five corners; dcsweep at ss_cold (GTRIM 16, OTRIM
+       0) span 1.1901 V and Voc 0.8982 V with no jump; startup at ss_cold with the 1 ms ramp
+       still misses (T1).
+   * - C3
+     - Output common mode under mismatch. The triode loop alone turned a 3 % mismatch of the
+       tails MT1 to MT3 into tens of millivolts: Voc 0.820 to 0.956 V over 8 samples at tt.
+     - serious
+     - A slow integrating loop (MCA, MCB, MT4, mirror MCD and MCM, CI) compares the tap
+       midpoint with VCM and sets the reference strings' gate VR, so Voc is VCM plus the offset
+       of a 128 um2 pair.
+     - dcsweep over 8 samples at tt (own rows vocm_mismatch_low, vocm_mismatch_high)
+     - Voc 0.8945 to 0.9046 V over the 8 samples at 4944e6d; DNL 0.132 LSB and INL 0.198 LSB
+       worst there.
+   * - C4
+     - Gain drift at ff_cold. Trimmed at 27 C and 1.8 V, the ff part read -1.71 % at 125 C and
+       1.62 V. The input pair left saturation there, because the nfet_01v8 drivers set X1 and
+       X2 too high (doc/notes/gain_drift_ff_hot.md).
+     - serious
+     - Drivers MN1 and MN2 are nfet_01v8_lvt.
+     - trim (rows gain_error, gain_error_rlow)
+     - -0.24 % at ff, 125 C, 1.62 V (4944e6d); the grid of every corner is in the README.
+   * - C5
+     - The loop bench opened Rf, Cf and the tap-string ends inside the tia by name, which the
+       flat, renumbered extracted netlist does not have.
+     - serious
+     - The tia brings its feedback side out on FBP and FBN; komtrim_analog joins them to the
+       outputs through 0 V sources, which the loop benches drive and probe.
+     - loop, core_loop on the schematic and on the extracted core
+     - The same decks run on both: pm_dm 91.06 deg and pm_cm 72.26 deg at tt on the extracted
+       core.
+   * - T1
+     - Start-up at ss_cold with the 1 ms ramp. From VDD 90 % (1.458 V) the integrator tail MT4
+       and the detector tail MT5 have no headroom (their sources would need about 1.57 V), Voc
+       cycles between 0.87 and 1.10 V, and Vod still moves 2.8 mV while VDD rises to 1.62 V.
+       startup_us 23.0 to 31.9 us.
+     - serious
+     - See signoff/pending and doc/notes/startup_ss_cold.md.
+     - startup at ss_cold
+     - Open.
+   * - T2
+     - Common-mode phase margin at ss_cold is 56.5 deg on the schematic (least over the trims),
+       2.8 deg of which the integrator costs.
+     - moderate
+     - VG wiring kept short in the layout (doc/notes/tia_cm_margin.md); the row holds.
+     - loop, core_loop at ss_cold
+     - core_pm_cm 56.3 deg and pm_cm 57.9 deg (GTRIM 16, OTRIM 0) at ss_cold on the extracted
+       core.
+   * - T3
+     - The reasons beside MT4 and MT5 give 2.5 uA and 10 uA, but at ss_cold and 1.62 V they
+       run in triode at 1.17 uA and 5.6 uA.
+     - minor
+     - See T1.
+     - highstart at ss_cold (1.71 us)
+     - Open with T1.
+   * - T4
+     - The detector is not wholly off in normal swing: MHB1 and MHB2 carry 58 to 230 nA each,
+       common to both sides.
+     - minor
+     - None needed: a 25 % mismatch of that current refers to about 0.2 mV at the input.
+     - trim (offset rows over mismatch)
+     - Estimate, not simulated.
