@@ -92,7 +92,7 @@ and `tools/logic_spice.py` into `build/logic/`.
 | komtrim_csc | VSS VBN VCN SWP SWN SUMP SUMN, parameter units |
 | komtrim_swdrv | VDD VSS CLK RST_N D SWP SWN |
 | komtrim_otrim | VDD VSS VBN VCN OTRIM5..0 SUMP SUMN |
-| komtrim_tia | VDD VSS SUMP SUMN OUTP OUTN VCM IB_TIA |
+| komtrim_tia | VDD VSS SUMP SUMN OUTP OUTN FBP FBN VCM IB_TIA |
 | komtrim_logic | VDD VSS CLK RST_N D7..0 T14..0 B3..0 |
 | komtrim_array | VDD VSS VBN VCN CLK RST_N T14..0 B3..0 SUMP SUMN |
 | komtrim_analog | VDD VSS VREF CLK RST_N T14..0 B3..0 GTRIM4..0 OTRIM5..0 OUTP OUTN |
@@ -133,17 +133,34 @@ Yosys and signoff must be on the machine):
 | idd | `benches/idd.sp` | komtrim, code 255, clock running | idd_ma |
 | trim | `komtrim/trimbench.py` | operating points of komtrim_analog | offset_untrimmed_lsb, offset_lsb, gain_error_pct, gtrim, otrim |
 | highstart | `benches/highstart.sp` | komtrim_analog started from both outputs at VDD | highstart_us |
+| highop | `benches/highop.sp` | operating point of komtrim_analog at code 128 from both outputs nodeset to 1.4 V | highop_voc_v |
+| core_loop | `benches/core_loop.sp` | komtrim_tia alone, array and offset trim as its summing-node load | pm_dm_deg, pm_cm_deg |
 
 Waveform figures are computed by `komtrim/post.py` and `komtrim/measure.py`, which have their
-own tests in `tests/`. The loop bench opens Rf, Cf and the end units of the tap string inside the
-tia for the AC analysis only and rebuilds them behind its probes, because the tia has no pin
-between its drivers and its feedback network. Its rebuilt parts must follow any change of those
-sizes in the tia.
+own tests in `tests/`. The tia brings the feedback side of its loop (Rf, Cf and the tap string) out
+on FBP and FBN, and komtrim_analog joins them to OUTP and OUTN through 0 V sources. The loop
+benches (`benches/loopgain.inc`) inject and probe there, so they run the same on the schematic and
+on the extracted core. core_loop runs the tia alone with its real loads (2 pF per output, the
+array and offset trim on the summing nodes) for `signoff/komtrim_tia.toml`.
 
 The project's own rows in `signoff/komtrim.toml` are latch_hold (early_mv at most 0.5 LSB at
 every corner), sum_excursion (summing-node excursion at most 100 mV), gain_error_rlow (trimmed
 gain at slow transistors with low resistors), highstart (recovery from both outputs at VDD within
-10 us) and power_up_code (Vod below -0.55 V after power-up with CLK high and RST_N low).
+10 us), power_up_code (Vod below -0.55 V after power-up with CLK high and RST_N low), highop (the
+operating point solved from both outputs at 1.4 V has Voc within 0.9 V +- 25 mV) and
+vocm_mismatch_low and vocm_mismatch_high (Voc over the 8 mismatch samples at tt).
+
+## Layout
+
+The core komtrim_tia (the OTA with its triode common-mode feedback, its integrator, Rf, Cf and the
+tap string) is drawn by one Magic script, `layout/komtrim_tia.tcl`, from the kit's device
+generators. `make all` runs it into `build/layout/komtrim_tia.gds`, and
+`doc/komtrim_tia_layout.png` (written by `tools/layout_png.py`) shows it. The input pair is a
+common centroid with dummies, the triode sense and reference strings share one mirrored row, and
+Rf, RS1 and the tap string are one interdigitated row of identical res_high_po_1p41 units.
+`signoff/komtrim_tia.toml` judges its DRC, LVS and extraction and the loops of the core alone,
+and `signoff/komtrim.toml` simulates every bench of the whole DAC with the extracted core in place
+of the schematic. doc/notes/tia_layout.md gives its placement and sign-off figures.
 
 ## Documents
 
