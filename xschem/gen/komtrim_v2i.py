@@ -9,8 +9,8 @@ UNIT = HEAD + BODY * (RESISTOR_UNIT_L + 0.247)
 LVT = "pfet_01v8_lvt"
 NMOS = "nfet_01v8"
 PMOS = "pfet_01v8"
-DEGENERATION_UNITS = 4
-CASCODE_TAP = 10
+DEGENERATION_UNITS = 3
+CASCODE_TAP = 8
 SEGMENT_COPIES = 3
 
 
@@ -38,14 +38,14 @@ def chain(prefix, top, bottom, reason):
         sch.resistor("R%s%d" % (prefix, i + 1), RESISTOR_UNIT_L, nodes[i], nodes[i + 1], "VSS", reason)
 
 
-chain("SP", "VDD", "SP", "degeneration, 4 units cut the pass gm for phase margin and aid matching")
+chain("SP", "VDD", "SP", "degeneration, 3 units cut the pass gm for phase margin and aid matching")
 chain("SC", "VDD", "SC", "matches RSP")
 
 sch.section("pass device and copy")
 sch.mos(LVT, "MP", 16, 4, "A", "OPOUT", "SP", "VDD",
         "pass device, lvt W/L=4 keeps the gate above 0.5 V at ss cold, 64 um2 for matching")
 sch.mos(LVT, "MC", 16, 4, "B", "OPOUT", "SC", "VDD", "I_REF copy, identical to MP")
-sch.mos(LVT, "MPC", 16, 1, "TOP", "VC", "A", "A", "cascode, bulk on source, gate on the 10-unit tap")
+sch.mos(LVT, "MPC", 16, 1, "TOP", "VC", "A", "A", "cascode, bulk on source, the 8-unit tap leaves mp saturated down to 1.47 v at ss cold")
 sch.mos(LVT, "MCC", 16, 1, "IREF", "VC", "B", "B", "identical to MPC so B follows A")
 
 sch.section("start-up")
