@@ -71,6 +71,8 @@ The loops were run with `signoff sim signoff/komtrim.toml loop --corner CORNER -
 | v2i loop phase margin, GTRIM 0 and 31 | | 70.7, 69.5 |
 | vcmref loop phase margin | 88.7 | 91.0 |
 
+vi_loop at ss_hot, ss_hot_rlow and ff_cold with `--at gtrim=0,16,31` gave 70.4 deg or more on both loops. At ss_cold highstart gave 1.71 us and highop 0.8982 V, and dcsweep at tt with `--at gtrim=16 --at otrim=0` gave a span of 1.1914 V, with every dcsweep row met over its eight mismatch samples.
+
 Removing one degeneration unit raised the v2i loop gain, so its phase margin at ss_cold fell from the 75.7 deg recorded with four units to 69.5 deg. The same loop deck at ss_cold with the v2i of 4944e6d swapped in gave 56.96 deg for pm_cm_deg, so the thin common-mode margin there belongs to the tia and is not moved by the change.
 
 ## Open
