@@ -36,7 +36,7 @@ The other blocks keep their accuracy over the same range. In the bias block M3 l
 
 The jumps of Voc are real. The summing nodes sit near 0.58 V and the input pair needs about 0.79 V of V_SG at ss, -40 C, so S1 and S2 sit at 1.38 V when VDD is 1.474 V. There the tails MT1 and MT2 keep 0.10 V of V_SD and carry 22 uA instead of 31 uA. Below about 1.47 V the tails collapse, the first stage can no longer hold X1 and X2, and the outputs rise to the high state. The integrator then winds VR down until the outputs return, and the cycle repeats.
 
-The recovery from the last excursion is slow because the integrator has no headroom at this corner. Its PMOS pair MCA and MCB takes its inputs at 0.90 V and needs 0.67 V of V_SG, which puts SC at 1.568 V. At 1.62 V the tail MT4 therefore keeps 52 mV of V_SD and carries 1.17 uA of its 2.5 uA. At 1.474 V it carries 0.15 uA, and VR moved at only 17 mV/us in the fine-step run. The detector tail MT5 likewise carries 5.6 uA of its 10 uA at 1.62 V. For full tail current the PMOS integrator needs about 1.77 V at ss, -40 C (0.90 V + 0.67 V + 0.2 V). That is above the 1.62 V low end of the specification's supply range, and far above the 1.47 V that the slow ramp has reached by the end of the window. The integrator must take its inputs on NMOS devices, or at a lower level, to gain that headroom. This is a change to komtrim_tia, and it is not made here. Headroom alone is not enough. A trial netlist with an NMOS pair (MCA, MCB W=32 L=4), an NMOS tail mirrored from MT4, and a pfet_01v8_lvt mirror (W=4 L=4) gave the integrator its full 2.5 uA at 1.47 V. In the fine-step run described below, Voc then oscillated at about 10 MHz by up to 100 mV until VDD reached 1.50 V, and startup_us was 24.21. The starved integrator is what keeps the common-mode loop stable there today, so a redesign must lower the integrator gain (less tail current or more CI) together with the headroom fix, and recheck pm_cm at ss_cold.
+The recovery from the last excursion is slow because the integrator has no headroom at this corner. Its PMOS pair MCA and MCB takes its inputs at 0.90 V and needs 0.67 V of V_SG, which puts SC at 1.568 V. At 1.62 V the tail MT4 therefore keeps 52 mV of V_SD and carries 1.17 uA of its 2.5 uA. At 1.474 V it carries 0.15 uA, and VR moved at only 17 mV/us in the fine-step run. The detector tail MT5 likewise carries 5.6 uA of its 10 uA at 1.62 V. For full tail current the PMOS integrator needs about 1.77 V at ss, -40 C (0.90 V + 0.67 V + 0.2 V). That is above the 1.62 V low end of the specification's supply range, and far above the 1.47 V that the slow ramp has reached by the end of the window. The integrator must take its inputs on NMOS devices, or at a lower level, to gain that headroom. This is a change to komtrim_tia, and it is not made here. Headroom alone is not enough. A trial netlist with an NMOS pair (MCA, MCB W=32 L=4), an NMOS tail mirrored from MT4, and a pfet_01v8_lvt mirror (W=4 L=4) gave the integrator its full 2.5 uA at 1.47 V. In the fine-step run described below, Voc then oscillated at about 10 MHz by up to 100 mV until VDD reached 1.50 V, and startup_us was 24.21. The weak integrator of today is then the likely reason the common-mode loop stays quiet at that supply, so a redesign must lower the integrator gain (less tail current or more CI) together with the headroom fix, and recheck pm_cm at ss_cold.
 
 The small ringing of Voc after 910 us in the sign-off run is a time-step effect. The bench allows trapezoidal steps of up to 0.5 us on the 1 ms ramp. The same deck, run in plain ngspice with an added pulse source (40 ns period, 1 ns edges) whose breakpoints keep the steps below 20 ns from 850 us, shows the same excursions up to 908 us, followed by a smooth recovery with no ringing. Gear integration with 0.5 us steps shows neither the excursions nor the ringing, so it hides real behaviour and the bench stays on the trapezoidal method.
 
