@@ -1,6 +1,9 @@
 * loop gains at codes 0, 128 and 255, for a deck whose xdut drives node code and closes the tia's
 * loop through vbreakp (fbp to OUTP) and vbreakn (fbn to OUTN). Those two sources inject the test
 * voltage and izp, izn the test current, so no inner device of the tia is named.
+* every ac analysis solves the operating point again, which klu does in half the time
+.option klu
+
 izp 0 xdut.fbp dc 0 ac 0
 izn 0 xdut.fbn dc 0 ac 0
 
@@ -25,7 +28,7 @@ foreach code 0 128 255
     alter @v.xdut.vbreakn[acmag] = $mode * 0.5
     alter izp ac = 0
     alter izn ac = 0
-    ac dec 40 1k 2g
+    ac dec 20 1k 2g
     let tv = -(v(OUTP) + $mode * v(OUTN))/(v(xdut.fbp) + $mode * v(xdut.fbn))
     set vplot = $curplot
 
@@ -33,7 +36,7 @@ foreach code 0 128 255
     alter @v.xdut.vbreakn[acmag] = 0
     alter izp ac = 0.5
     alter izn ac = $mode * 0.5
-    ac dec 40 1k 2g
+    ac dec 20 1k 2g
     let ia = i(v.xdut.vbreakp) + $mode * i(v.xdut.vbreakn)
     let ti = ia/(1 - ia)
     let tv = {$vplot}.tv

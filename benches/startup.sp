@@ -1,4 +1,4 @@
-* startup: komtrim_analog powered up at code 128 with CLK held high and RST_N low
+* startup: komtrim_analog powered up with code 128 on its inputs, CLK held high and RST_N low
 
 .param vdd=1.8 ramp_us=1
 .param ramp={ramp_us*1e-6}
@@ -51,8 +51,10 @@ xdut VDD 0 VREF CLK RST_N
 cloadp OUTP 0 2p
 cloadn OUTN 0 2p
 
-* the longest step scales with the ramp, so the 1 ms ramp stays affordable
-.tran {ramp/2000} {ramp+14u} 0 {ramp/2000} uic
+* the longest step scales with the ramp, so the 1 ms ramp stays affordable, and is never under
+* 5 ns, which resolves a settling time of microseconds on the 1 us ramp
+.param tmax={max(ramp/2000, 5n)}
+.tran {tmax} {ramp+14u} 0 {tmax} uic
 
 .control
 set wr_singlescale
