@@ -9,7 +9,8 @@ vcode code 0 128
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN)
-tran 1n 20u
+* without a largest step, ngspice would take the print step as one
+tran 5n 20u 0 5n
 wrdata highstart.txt v(OUTP) v(OUTN)
 .endc
 .end
