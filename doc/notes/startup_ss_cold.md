@@ -78,3 +78,15 @@ Removing one degeneration unit raised the v2i loop gain, so its phase margin at 
 ## Open
 
 The row still misses at ss_cold with the 1 ms ramp, at 11.71 us. From 910 us on, Vod now stays within 1.5 mV of its final value in the sign-off deck and within 0.7 mV in the fine-step run. The remaining miss is the recovery of Voc from the last excursion of the tia at 1.471 V, which needs more first-stage and integrator headroom in komtrim_tia. The specification's supply range starts at 1.62 V, where the tia has 0.21 V of tail V_SD, so the miss lies only in the part of the ramp that the row covers below that range.
+
+## Attempts
+
+| attempt | change | startup_us at ss_cold, 1 ms ramp |
+|---|---|---|
+| 1 | followers MF1 and MF2 on the far taps lift X1 and X2 (tia_high_state.md) | no figure, the part stayed in the high state (Voc 1.256 V) |
+| 2 | current detector and common-mode integrator in the tia (4944e6d) | 31.89 us |
+| 3 | v2i cascode tap and degeneration (28f9229), schematic tia | 11.71 us |
+| 3 | the same with the extracted tia (013d3b9) | 10.04 us |
+| trial | NMOS-input integrator, not committed | 24.21 us |
+
+The extracted figure came from `signoff sim signoff/komtrim.toml startup --corner ss_cold --at ramp_us=1000 -j 1` at 013d3b9, with the 5 ns floor on the largest step, where the 1 us ramp gave 3.71 us. The row stays in signoff/pending with its best figure.
