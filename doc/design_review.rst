@@ -226,9 +226,12 @@ corner unless the row says otherwise.
        cycles between 0.87 and 1.10 V, and Vod still moves 2.8 mV while VDD rises to 1.62 V.
        startup_us 23.0 to 31.9 us.
      - serious
-     - See signoff/pending and doc/notes/startup_ss_cold.md.
+     - The Vod part was the I_REF copy of v2i leaving saturation; its cascode gates moved to a
+       lower tap with one degeneration unit less. The Voc part needs more first-stage and
+       integrator headroom in the tia, which three attempts did not reach
+       (doc/notes/startup_ss_cold.md).
      - startup at ss_cold
-     - Open.
+     - Open and listed in signoff/pending: 10.04 us at 013d3b9 on the extracted core.
    * - T2
      - Common-mode phase margin at ss_cold is 56.5 deg on the schematic (least over the trims),
        2.8 deg of which the integrator costs.
@@ -241,9 +244,9 @@ corner unless the row says otherwise.
      - The reasons beside MT4 and MT5 give 2.5 uA and 10 uA, but at ss_cold and 1.62 V they
        run in triode at 1.17 uA and 5.6 uA.
      - minor
-     - See T1.
-     - highstart at ss_cold (1.71 us)
-     - Open with T1.
+     - None yet; the reasons now stand with this case. The detector still works there.
+     - highstart at ss_cold
+     - Open with T1. highstart 1.85 us at ss_cold at c87cc13.
    * - T4
      - The detector is not wholly off in normal swing: MHB1 and MHB2 carry 58 to 230 nA each,
        common to both sides.
