@@ -244,7 +244,8 @@ corner unless the row says otherwise.
      - The reasons beside MT4 and MT5 give 2.5 uA and 10 uA, but at ss_cold and 1.62 V they
        run in triode at 1.17 uA and 5.6 uA.
      - minor
-     - None yet; the reasons now stand with this case. The detector still works there.
+     - The reasons beside MT4 and MT5 give their ss_cold currents too. The detector still works
+       there.
      - highstart at ss_cold
      - Open with T1. highstart 1.85 us at ss_cold at c87cc13.
    * - T4

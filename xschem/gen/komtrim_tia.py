@@ -66,7 +66,7 @@ sch.mim("CF1", 25, 25, "SUMP", "FBP", "5.2 pf, rf*cf near 25 ns holds the summin
 sch.mim("CF2", 25, 25, "SUMN", "FBN", "rf*cf near 25 ns", mf=4)
 
 sch.section("cmfb integrator")
-sch.mos(LVT, "MT4", 2, 1, "SC", "IB_TIA", "VDD", "VDD", "2.5 ua tail, slews ci at 0.6 v/us out of the high state")
+sch.mos(LVT, "MT4", 2, 1, "SC", "IB_TIA", "VDD", "VDD", "2.5 ua tail slews ci at 0.6 v/us; at ss_cold it runs in triode at 1.2 ua")
 sch.mos(LVT, "MCA", 32, 4, "VR", "TM", "SC", "SC", "tm side, 128 um2 keeps the pair offset near 1.7 mv sigma")
 sch.mos(LVT, "MCB", 32, 4, "CD", "VCM", "SC", "SC", "vcm side, same size as mca")
 sch.mos(NMOS, "MCD", 2, 16, "CD", "CD", "VSS", "VSS", "mirror diode, long and strong so its mismatch refers small to the pair")
@@ -74,7 +74,7 @@ sch.mos(NMOS, "MCM", 2, 16, "VR", "CD", "VSS", "VSS", "mirror output, same size 
 sch.mim("CI", 45, 45, "VR", "VSS", "4.2 pf, puts the integrator crossover well below the cm unity-gain frequency")
 
 sch.section("way out of both outputs high")
-sch.mos(LVT, "MT5", 8, 1, "SH", "IB_TIA", "VDD", "VDD", "10 ua detector tail, one unit of the diode")
+sch.mos(LVT, "MT5", 8, 1, "SH", "IB_TIA", "VDD", "VDD", "10 ua detector tail, one unit of the diode; 5.6 ua in triode at ss_cold")
 sch.mos(LVT, "MHA", 64, 1, "VSS", "TM", "SH", "SH", "64 times mhb1 plus mhb2, holds the detector off until tm is near 0.1 v above vcm")
 sch.mos(LVT, "MHB1", 0.5, 1, "X1", "VCM", "SH", "SH", "lifts x1 once tm is well above vcm")
 sch.mos(LVT, "MHB2", 0.5, 1, "X2", "VCM", "SH", "SH", "lifts x2, same size as mhb1")
