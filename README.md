@@ -8,7 +8,8 @@ latches at the falling edge. One LSB is 4.6875 mV differential, and Vod = (code 
 
 The full-scale current and the feedback resistors are built from one res_high_po unit, so the
 gain is a resistor ratio and tracks over process and temperature. The output common mode is held
-by triode-region nfet_03v3_nvt devices ratioed against a reference device on VCM. Gain (GTRIM,
+by triode-region nfet_03v3_nvt devices ratioed against reference devices, whose gate a slow
+integrator moves until the midpoint of the output tap string equals VCM. Gain (GTRIM,
 5 bits, 0.25 % steps) and offset (OTRIM, sign and 5 bits, 0.5 LSB steps) are static trim pins,
 set by the production trim procedure in `komtrim/trim.py`.
 
@@ -16,53 +17,64 @@ set by the production trim procedure in `komtrim/trim.py`.
 
 ```
  VREF --> [opamp + v2i: PMOS pass device, trimmed string, GTRIM tap tree] --I_REF 8 uA--> [bias] --VBN, VCN, IB_*-->
- VREF --> [opamp + vcmref: 3-unit string, tap at 2 units] --VCM 0.9 V--> [tia: CMFB reference devices]
+ VREF --> [opamp + vcmref: 3-unit string, tap at 2 units] --VCM 0.9 V--> [tia: CMFB integrator and high-state detector]
  D[7:0], CLK, RST_N --> [logic: code register, 4:15 thermometer decoder] --T[14:0], B[3:0]--> [19 swdrv latches]
  [swdrv] --> [array: 15 x 16, 8, 4, 2, 1 unit cells] and [otrim] sink from SUMP, SUMN
- SUMP, SUMN --> [tia: two-stage Miller OTA, lvt PMOS pair, Rf = 1 unit, triode CMFB] --> OUTP, OUTN
+ SUMP, SUMN --> [tia: two-stage Miller OTA, lvt PMOS pair, Rf = 1 unit, triode CMFB with integrator] --> OUTP, OUTN
 ```
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as transistors with estimated wire loads)
-of the first cut, made by one whole `signoff run signoff/komtrim.toml` on commit 67518bf. The tt
-column is the typical corner (27 C, 1.8 V), the worst over its trim combinations where a row has
-them, and the last column says whether the row holds at every corner of the limits file. The
-gain_error_rlow figure is from ss_hot_rlow, the only corner of that row. In that run the ff_cold
-DC sweeps were stopped after about 30 minutes without a result.
+The figures below come from one whole `signoff run signoff/komtrim.toml` at commit c87cc13, with
+the tia drawn and extracted (Magic, C only) and every other leaf cell as its schematic with
+estimated wire loads. The tt column is the typical corner (27 C, 1.8 V), the worst over its trims,
+samples or supply and temperature points where a row has them. The worst column is the worst over
+every corner of the row, with where it fell. The v2i change of 28f9229 (start-up at ss_cold) came
+after that run, and the rows it moves most were run again at 013d3b9 and 1197559: startup at
+ss_cold with the 1 ms ramp gave 10.04 us (still missed), and the step at ss_hot_rlow gave settle
+153.3 ns and sum_dip_mv 98.57. The core's own rows come from `signoff run signoff/komtrim_tia.toml`
+at 1197559, which reported SIGNOFF PASS.
 
-| row | figure | limit | tt | status over every corner |
-|---|---|---|---|---|
-| function_tt | span, code 0 to 255 | 1.1714 to 1.2192 V | 1.19104 V | met |
-| function_span | span, every corner | 1.1594 to 1.2312 V | 1.19104 V | pending (ss_cold, ff_cold) |
-| dnl | abs DNL | 0.5 LSB | 0.00018 LSB | pending (ss_cold, ff_cold) |
-| inl | abs INL | 1 LSB | 0.0039 LSB | pending (ss_cold, ff_cold) |
-| dnl_mismatch | abs DNL, 8 samples | 0.5 LSB | 0.132 LSB worst | met |
-| inl_mismatch | abs INL, 8 samples | 1 LSB | 0.196 LSB worst | met |
-| vocm_low | lowest Voc, all trims | 0.875 V | 0.8986 V | pending (ss_cold, ff_cold) |
-| vocm_high | highest Voc, all trims | 0.925 V | 0.9009 V | pending (ss_cold, ff_cold) |
-| settle | full-scale settling | 250 ns | 145.1 ns | met |
-| settle_fast | settling, stretch | 120 ns | 145.1 ns | missed (stretch) |
-| pm_dm | differential phase margin | 55 deg | 89.6 deg | pending (ss_cold) |
-| pm_cm | common-mode phase margin | 55 deg | 80.3 deg | pending (ss_cold) |
-| ugf_ratio | CM over DM unity gain, stretch | 1 | 0.074 | missed (stretch) |
-| pm_v2i | reference loops | 55 deg | 81.7 deg | met |
-| startup | start-up after 90 % VDD | 10 us | 3.55 us | pending (ss_cold, 1 ms ramp) |
-| offset_trimmed | offset after trim, 16 samples | +-0.5 LSB | -0.24 to +0.21 LSB | met |
-| offset_untrimmed | offset before trim, stretch | reported | -1.37 to +1.04 LSB | reported |
-| gain_error | trimmed gain error | +-1 % | -0.53 to +0.11 % | pending (ff_cold) |
-| idd | supply current, code 255 | 1.5 mA | 0.812 mA | met |
-| model_agreement | model against transistors | 0.25 LSB | no model yet | pending |
-| logic_bench, logic_reset | logic bench and reset test | 0 | no bench yet | pending |
-| flow_setup, flow_hold, flow_route | OpenROAD flow | 0 | no flow yet | pending |
-| latch_hold (own) | early_mv | 2.34 mV | 0.008 mV | met |
-| sum_excursion (own) | summing-node excursion | 100 mV | 74.1 mV | met |
-| gain_error_rlow (own) | trimmed gain error, ss_hot_rlow | +-1 % | -0.17 to +0.13 % (ss_hot_rlow) | met |
-| highstart (own) | recovery from both outputs at VDD | 10 us | 0.089 us | met |
-| power_up_code (own) | Vod after power-up, CLK high | -0.55 V | -0.5955 V | met |
+| row | figure | limit | tt | worst | status |
+|---|---|---|---|---|---|
+| function_tt | span, code 0 to 255 | 1.1714 to 1.2192 V | 1.19103 V | | met |
+| function_span | span | 1.1594 to 1.2312 V | 1.19103 V | 1.18861 V (ss_hot_rlow) | met |
+| dnl | abs DNL | 0.5 LSB | 0.0002 LSB | 0.0006 LSB (ss_hot_rlow) | met |
+| inl | abs INL | 1 LSB | 0.0045 LSB | 0.0128 LSB (ss_hot_rlow) | met |
+| dnl_mismatch | abs DNL, 8 samples at tt | 0.5 LSB | 0.132 LSB | | met |
+| inl_mismatch | abs INL, 8 samples at tt | 1 LSB | 0.197 LSB | | met |
+| vocm_low | lowest Voc, 9 trim combinations | 0.875 V | 0.8983 V | 0.8978 V (ss_hot, GTRIM 0, OTRIM -31) | met |
+| vocm_high | highest Voc, 9 trim combinations | 0.925 V | 0.8985 V | 0.8987 V (ff_cold, GTRIM 31, OTRIM -31) | met |
+| settle | full-scale settling to 0.5 LSB | 250 ns | 152.6 ns | 204.3 ns (ss_hot) | met |
+| settle_fast | settling at tt, stretch | 120 ns | 152.6 ns | | missed (stretch) |
+| pm_dm | differential phase margin | 55 deg | 89.5 deg | 86.5 deg (ss_hot_rlow, GTRIM 0, OTRIM -31) | met |
+| pm_cm | common-mode phase margin | 55 deg | 72.0 deg | 57.6 deg (ss_cold, GTRIM 0, OTRIM 0) | met |
+| ugf_ratio | CM over DM unity gain, stretch | 1 | 0.083 | 0.071 (ff_cold) | missed (stretch) |
+| pm_v2i | reference loops | 55 deg | 81.7 deg | 75.7 deg (ss_cold) | met |
+| startup | start-up after 90 % VDD | 10 us | 3.86 us | 28.05 us (ss_cold, 1 ms ramp); 10.04 us at 013d3b9 | pending |
+| offset_trimmed | offset after trim, 16 samples at tt | +-0.5 LSB | 0.250 LSB | | met |
+| offset_untrimmed | offset before trim, stretch | reported | -1.67 to +1.50 LSB | | reported |
+| gain_error | trimmed gain error, 1.62 and 1.98 V, -40 and 125 C | +-1 % | -0.30 % | -0.47 % (ff_cold, 125 C, 1.62 V) | met |
+| idd | supply current, code 255 | 1.5 mA | 0.825 mA | | met |
+| model_agreement | model against transistors | 0.25 LSB | no model yet | | pending |
+| logic_bench, logic_reset | logic bench and reset test | 0 | no bench yet | | pending |
+| flow_setup, flow_hold, flow_route | OpenROAD flow | 0 | no flow yet | | pending |
+| latch_hold (own) | early_mv | 2.34 mV | 0.007 mV | 0.0075 mV (ss_hot) | met |
+| sum_excursion (own) | summing-node excursion | 100 mV | 83.9 mV | 98.6 mV (ss_hot_rlow) | met |
+| vocm_mismatch_low (own) | lowest Voc, 8 samples at tt | 0.875 V | 0.8939 V | | met |
+| vocm_mismatch_high (own) | highest Voc, 8 samples at tt | 0.925 V | 0.9053 V | | met |
+| gain_error_rlow (own) | trimmed gain error, ss_hot_rlow | +-1 % | | 0.111 % (-40 C, 1.98 V) | met |
+| highstart (own) | recovery from both outputs at VDD | 10 us | 1.66 us | 2.28 us (ss_hot) | met |
+| power_up_code (own) | Vod after power-up, CLK high | -0.55 V | -0.5955 V | -0.5943 V (ss_hot_rlow) | met |
+| highop (own) | Voc solved from both outputs at 1.4 V | 0.875 to 0.925 V | 0.8984 V | 0.8979 V (ss_hot) | met |
+| core_pm_dm | core alone, extracted | 55 deg | 91.1 deg | 86.6 deg (ss_cold) | met |
+| core_pm_cm | core alone, extracted | 55 deg | 71.7 deg | 56.3 deg (ss_cold) | met |
 
-The whole list of rows not met yet, and of parts not built yet, is `signoff/pending`, which CI
-prints.
+The drawn core has no DRC error in the kit's KLayout deck or Magic's rules, and its LVS matches
+(50 devices, 10 ports, 51,324 um2, 2,786 fF of extracted wiring). The margins that are thin are
+pm_cm at ss_cold (2.6 deg), core_pm_cm at ss_cold (1.3 deg) and sum_excursion at ss_hot_rlow
+(1.4 mV). The whole list of rows not met yet, and of parts not built yet, is `signoff/pending`,
+which CI prints.
 
 ## Ports
 
