@@ -124,7 +124,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 ## Use
 
 Two commands set up a fresh machine and run everything (the kit in `$PDK_ROOT`, ngspice, xschem,
-Yosys and signoff must be on the machine):
+Yosys, Magic, Netgen, KLayout and signoff must be on the machine):
 
 | command | does |
 |---|---|
