@@ -1,7 +1,9 @@
 * loop gains at codes 0, 128 and 255, for a deck whose xdut drives node code and closes the tia's
 * loop through vbreakp (fbp to OUTP) and vbreakn (fbn to OUTN). Those two sources inject the test
 * voltage and izp, izn the test current, so no inner device of the tia is named.
-* every ac analysis solves the operating point again, which klu does in half the time
+
+* every ac analysis solves the operating point again from a cold start, where Newton, gmin and
+* source stepping mostly fail before a pseudo-transient finds it, so the pseudo-transient goes first
 .option klu
 
 izp 0 xdut.fbp dc 0 ac 0
@@ -9,6 +11,7 @@ izn 0 xdut.fbn dc 0 ac 0
 
 .control
 set num_threads=1
+optran 0 0 0 100n 10u 0
 save v(OUTP) v(OUTN) v(xdut.fbp) v(xdut.fbn) i(v.xdut.vbreakp) i(v.xdut.vbreakn)
 op
 

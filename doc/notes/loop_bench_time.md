@@ -1,0 +1,13 @@
+# Loop bench run time
+
+With the extracted core in place, one loop run (three codes, differential and common mode, a voltage and a current injection each) took 1 to 4.5 minutes, and the 50 loop runs of a sign-off came to about 105 CPU minutes. Nearly all of it was spent on operating points. ngspice solves the operating point again from a cold start before every ac analysis, and for this circuit Newton, dynamic and true gmin stepping and source stepping mostly failed in turn before the pseudo-transient (optran) found the point. An operating point took about 50 s that way and the ac sweep itself about 3 s.
+
+`benches/loopgain.inc` now sets `optran 0 0 0 100n 10u 0`, so the pseudo-transient runs first, and uses klu. The sweep has 20 points a decade instead of 40.
+
+| run | before | after |
+|---|---|---|
+| loop, ss_cold, GTRIM 0, OTRIM 0 (pm_dm, pm_cm) | 88.196, 57.627 deg | 88.191, 57.618 deg |
+| core_loop, ss_cold (pm_dm, pm_cm) | 86.600, 56.286 deg | 86.607, 56.286 deg |
+| loop, ss_cold, GTRIM 0, OTRIM 0, CPU time | 2 to 4 min | 56 s |
+
+The figures before are from `signoff run` at b6885bf (loop) and 1197559 (core_loop); those after from `signoff sim signoff/komtrim.toml loop --corner ss_cold --at gtrim=0 --at otrim=0 -j 1` and `signoff sim signoff/komtrim_tia.toml core_loop --corner ss_cold -j 1` with the change. The loop bench's checks (gain above 20 dB and phase within 90 deg at 1 kHz) still reject an operating point in the wrong state.
