@@ -175,7 +175,10 @@ corner unless the row says otherwise.
      - serious
      - A pulse source marks every code edge as a breakpoint and the code ramps over 200 ps;
        the step deck sets its largest step to 1 ns; the demo reads the staircase, prints its
-       progress, and has a test on a short case (tests/test_demo.py).
+       progress, and has a test on a short case (tests/test_demo.py). With the extracted core
+       the loop benches spent their time on cold operating points before every ac analysis, so
+       they start with the pseudo-transient (doc/notes/loop_bench_time.md), and start-up and
+       highstart got a 5 ns largest step.
      - the CI log's time per bench; ``make demo``
      - 20 codes at ff_cold: 581 points and 46 s (was 1,603 points and 235 s); a whole ff_cold
        sweep 5 min 17 s. Step at tt 2 min 44 s. ``make demo`` 4 min 28 s at 67b86cf (dcsweep

@@ -8,6 +8,6 @@ With the extracted core in place, one loop run (three codes, differential and co
 |---|---|---|
 | loop, ss_cold, GTRIM 0, OTRIM 0 (pm_dm, pm_cm) | 88.196, 57.627 deg | 88.191, 57.618 deg |
 | core_loop, ss_cold (pm_dm, pm_cm) | 86.600, 56.286 deg | 86.607, 56.286 deg |
-| loop, ss_cold, GTRIM 0, OTRIM 0, CPU time | 2 to 4 min | 56 s |
+| loop, CPU time of one run | 0.7 to 4.5 min (sign-off at b6885bf) | 56 s (ss_cold, GTRIM 0, OTRIM 0) |
 
 The figures before are from `signoff run` at b6885bf (loop) and 1197559 (core_loop); those after from `signoff sim signoff/komtrim.toml loop --corner ss_cold --at gtrim=0 --at otrim=0 -j 1` and `signoff sim signoff/komtrim_tia.toml core_loop --corner ss_cold -j 1` with the change. The loop bench's checks (gain above 20 dB and phase within 90 deg at 1 kHz) still reject an operating point in the wrong state.
