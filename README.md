@@ -25,55 +25,56 @@ set by the production trim procedure in `komtrim/trim.py`.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/komtrim.toml` at commit c87cc13, with
-the tia drawn and extracted (Magic, C only) and every other leaf cell as its schematic with
-estimated wire loads. The tt column is the typical corner (27 C, 1.8 V), the worst over its trims,
-samples or supply and temperature points where a row has them. The worst column is the worst over
-every corner of the row, with where it fell. The v2i change of 28f9229 (start-up at ss_cold) came
-after that run, and the rows it moves most were run again at 013d3b9 and 1197559: startup at
-ss_cold with the 1 ms ramp gave 10.04 us (still missed), and the step at ss_hot_rlow gave settle
-153.3 ns and sum_dip_mv 98.57. The core's own rows come from `signoff run signoff/komtrim_tia.toml`
-at 1197559, which reported SIGNOFF PASS.
+The figures below come from the clean-clone `.ci/run` at commit 5691f6e (35.5 minutes on 8
+cores): one whole `signoff run signoff/komtrim.toml`, with the tia drawn and extracted (Magic, C
+only) and every other leaf cell as its schematic with estimated wire loads, and one whole
+`signoff run signoff/komtrim_tia.toml` for the core's own rows, which reported SIGNOFF PASS. The
+tt column is the typical corner (27 C, 1.8 V), the worst over its trims, samples, ramps or supply
+and temperature points where a row has them. The worst column is the worst over every corner of
+the row, with where it fell.
 
 | row | figure | limit | tt | worst | status |
 |---|---|---|---|---|---|
-| function_tt | span, code 0 to 255 | 1.1714 to 1.2192 V | 1.19103 V | | met |
-| function_span | span | 1.1594 to 1.2312 V | 1.19103 V | 1.18861 V (ss_hot_rlow) | met |
+| function_tt | span, code 0 to 255 | 1.1714 to 1.2192 V | 1.19088 V | | met |
+| function_span | span | 1.1594 to 1.2312 V | 1.19088 V | 1.18818 V (ss_hot_rlow) | met |
 | dnl | abs DNL | 0.5 LSB | 0.0002 LSB | 0.0006 LSB (ss_hot_rlow) | met |
-| inl | abs INL | 1 LSB | 0.0045 LSB | 0.0128 LSB (ss_hot_rlow) | met |
-| dnl_mismatch | abs DNL, 8 samples at tt | 0.5 LSB | 0.132 LSB | | met |
-| inl_mismatch | abs INL, 8 samples at tt | 1 LSB | 0.197 LSB | | met |
+| inl | abs INL | 1 LSB | 0.0045 LSB | 0.0127 LSB (ss_hot_rlow) | met |
+| dnl_mismatch | abs DNL, 8 samples at tt | 0.5 LSB | 0.110 LSB | | met |
+| inl_mismatch | abs INL, 8 samples at tt | 1 LSB | 0.163 LSB | | met |
 | vocm_low | lowest Voc, 9 trim combinations | 0.875 V | 0.8983 V | 0.8978 V (ss_hot, GTRIM 0, OTRIM -31) | met |
 | vocm_high | highest Voc, 9 trim combinations | 0.925 V | 0.8985 V | 0.8987 V (ff_cold, GTRIM 31, OTRIM -31) | met |
 | settle | full-scale settling to 0.5 LSB | 250 ns | 152.6 ns | 204.3 ns (ss_hot) | met |
 | settle_fast | settling at tt, stretch | 120 ns | 152.6 ns | | missed (stretch) |
-| pm_dm | differential phase margin | 55 deg | 89.5 deg | 86.5 deg (ss_hot_rlow, GTRIM 0, OTRIM -31) | met |
-| pm_cm | common-mode phase margin | 55 deg | 72.0 deg | 57.6 deg (ss_cold, GTRIM 0, OTRIM 0) | met |
+| pm_dm | differential phase margin | 55 deg | 89.6 deg | 86.6 deg (ss_hot_rlow, GTRIM 0, OTRIM -31) | met |
+| pm_cm | common-mode phase margin | 55 deg | 71.9 deg | 57.6 deg (ss_cold, GTRIM 0, OTRIM 0) | met |
 | ugf_ratio | CM over DM unity gain, stretch | 1 | 0.083 | 0.071 (ff_cold) | missed (stretch) |
-| pm_v2i | reference loops | 55 deg | 81.7 deg | 75.7 deg (ss_cold) | met |
-| startup | start-up after 90 % VDD | 10 us | 3.86 us | 28.05 us (ss_cold, 1 ms ramp); 10.04 us at 013d3b9 | pending |
-| offset_trimmed | offset after trim, 16 samples at tt | +-0.5 LSB | 0.250 LSB | | met |
-| offset_untrimmed | offset before trim, stretch | reported | -1.67 to +1.50 LSB | | reported |
-| gain_error | trimmed gain error, 1.62 and 1.98 V, -40 and 125 C | +-1 % | -0.30 % | -0.47 % (ff_cold, 125 C, 1.62 V) | met |
+| pm_v2i | reference loops | 55 deg | 77.5 deg | 69.6 deg (ss_cold) | met |
+| startup | start-up after 90 % VDD | 10 us | 3.66 us | 10.04 us (ss_cold, 1 ms ramp) | pending |
+| offset_trimmed | offset after trim, 16 samples at tt | +-0.5 LSB | -0.246 to +0.229 LSB | | met |
+| offset_untrimmed | offset before trim, stretch | reported | -1.58 to +0.73 LSB | | reported |
+| gain_error | trimmed gain error, 1.62 and 1.98 V, -40 and 125 C | +-1 % | -0.34 % | -0.49 % (ff_cold, 125 C, 1.62 V) | met |
 | idd | supply current, code 255 | 1.5 mA | 0.825 mA | | met |
 | model_agreement | model against transistors | 0.25 LSB | no model yet | | pending |
 | logic_bench, logic_reset | logic bench and reset test | 0 | no bench yet | | pending |
 | flow_setup, flow_hold, flow_route | OpenROAD flow | 0 | no flow yet | | pending |
-| latch_hold (own) | early_mv | 2.34 mV | 0.007 mV | 0.0075 mV (ss_hot) | met |
+| latch_hold (own) | early_mv | 2.34 mV | 0.0071 mV | 0.0075 mV (ss_hot) | met |
 | sum_excursion (own) | summing-node excursion | 100 mV | 83.9 mV | 98.6 mV (ss_hot_rlow) | met |
-| vocm_mismatch_low (own) | lowest Voc, 8 samples at tt | 0.875 V | 0.8939 V | | met |
-| vocm_mismatch_high (own) | highest Voc, 8 samples at tt | 0.925 V | 0.9053 V | | met |
+| vocm_mismatch_low (own) | lowest Voc, 8 samples at tt | 0.875 V | 0.8923 V | | met |
+| vocm_mismatch_high (own) | highest Voc, 8 samples at tt | 0.925 V | 0.9054 V | | met |
 | gain_error_rlow (own) | trimmed gain error, ss_hot_rlow | +-1 % | | 0.111 % (-40 C, 1.98 V) | met |
 | highstart (own) | recovery from both outputs at VDD | 10 us | 1.66 us | 2.28 us (ss_hot) | met |
-| power_up_code (own) | Vod after power-up, CLK high | -0.55 V | -0.5955 V | -0.5943 V (ss_hot_rlow) | met |
+| power_up_code (own) | Vod after power-up, CLK high | -0.55 V | -0.5954 V | -0.5941 V (ss_hot_rlow) | met |
 | highop (own) | Voc solved from both outputs at 1.4 V | 0.875 to 0.925 V | 0.8984 V | 0.8979 V (ss_hot) | met |
-| core_pm_dm | core alone, extracted | 55 deg | 91.1 deg | 86.6 deg (ss_cold) | met |
+| core_pm_dm | core alone, extracted | 55 deg | 91.0 deg | 86.6 deg (ss_cold) | met |
 | core_pm_cm | core alone, extracted | 55 deg | 71.7 deg | 56.3 deg (ss_cold) | met |
 
 The drawn core has no DRC error in the kit's KLayout deck or Magic's rules, and its LVS matches
 (50 devices, 10 ports, 51,324 um2, 2,786 fF of extracted wiring). The margins that are thin are
 pm_cm at ss_cold (2.6 deg), core_pm_cm at ss_cold (1.3 deg) and sum_excursion at ss_hot_rlow
-(1.4 mV). The whole list of rows not met yet, and of parts not built yet, is `signoff/pending`,
+(1.4 mV). Start-up at ss_cold with the 1 ms ramp misses its 10 us by 0.04 us after three recorded
+attempts (doc/notes/startup_ss_cold.md). The loop benches reach their operating point through a
+pseudo-transient first (doc/notes/loop_bench_time.md), which signoff notes for loop and
+core_loop. The whole list of rows not met yet, and of parts not built yet, is `signoff/pending`,
 which CI prints.
 
 ## Ports
