@@ -175,14 +175,17 @@ corner unless the row says otherwise.
      - serious
      - A pulse source marks every code edge as a breakpoint and the code ramps over 200 ps;
        the step deck sets its largest step to 1 ns; the demo reads the staircase, prints its
-       progress, and has a test on a short case (tests/test_demo.py). With the extracted core
+       progress, and has tests on a short case (tests/test_demo.py): the first six codes of the
+       staircase and the first full-scale step simulated in ngspice at tt through the demo's own
+       deck writer, and its parsing on written waveforms. With the extracted core
        the loop benches spent their time on cold operating points before every ac analysis, so
        they start with the pseudo-transient (doc/notes/loop_bench_time.md), and start-up and
        highstart got a 5 ns largest step.
-     - the CI log's time per bench; ``make demo``
+     - the CI log's time per bench; ``make demo``; tests/test_demo.py
      - 20 codes at ff_cold: 581 points and 46 s (was 1,603 points and 235 s); a whole ff_cold
        sweep 5 min 17 s. Step at tt 2 min 44 s. ``make demo`` 4 min 28 s at 67b86cf (dcsweep
-       121 s, step 138 s).
+       121 s, step 138 s). CI at 5691f6e 35.5 min on 8 cores; the short ngspice case of the
+       demo 68 s.
    * - C2
      - Second operating point at ss_cold. The followers MF1 and MF2 could not lift X1 and X2
        above the driver threshold at ss, -40 C, 1.62 V, so the sweep jumped to both outputs at

@@ -53,17 +53,29 @@ def header():
     return lines
 
 
-def run_bench(name, folder):
+def write_deck(name, folder):
+    """The bench deck with the typical corner's header, its includes made absolute, in folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
     title, *body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n")
     body = [re.sub(r"^\.include\s+(?![/$])(\S+)", lambda m: f".include {ROOT / 'benches' / m[1]}", line) for line in body]
-    (folder / f"{name}.sp").write_text("\n".join([title, *header(), *body]))
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([title, *header(), *body]))
+    return deck
+
+
+def simulate(name, folder):
+    """Runs the deck that write_deck left in folder; ngspice's output goes to NAME.log."""
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SystemExit(f"{name}: ngspice exited {done.returncode}, see {folder / (name + '.log')}")
+
+
+def run_bench(name, folder):
+    write_deck(name, folder)
+    simulate(name, folder)
 
 
 def plot_transfer(folder, path):

@@ -75,3 +75,37 @@ def test_demo_fails_on_a_short_sweep(tmp_path, monkeypatch, capsys):
 def test_demo_benches_write_what_post_reads(name):
     assert deck_columns(name)[1:] == [column for column in step_table() if column != "time"] \
         if name == "step" else deck_columns(name)[1:] == ["v(code)", "v(OUTP)", "v(OUTN)"]
+
+
+def shortened(deck, stop):
+    """Cuts the deck's transient at stop, keeping its step and its largest step."""
+    text = deck.read_text()
+    line = re.search(r"^tran (\S+) (\S+)( .*)?$", text, re.M)
+    assert line, f"{deck} has no tran line"
+    deck.write_text(text.replace(line[0], f"tran {line[1]} {stop}{line[3] or ''}"))
+
+
+def test_demo_decks_run_in_ngspice_on_a_short_case(tmp_path):
+    """The first six codes of the staircase and the first full-scale step, simulated at tt."""
+    shortened(demo.write_deck("dcsweep", tmp_path / "dcsweep"), "21u")
+    demo.simulate("dcsweep", tmp_path / "dcsweep")
+    table = post.read_table(tmp_path / "dcsweep" / "dcsweep.txt")
+    time, code = table["time"], post.column(table, "code")
+    outp, outn = post.column(table, "outp"), post.column(table, "outn")
+    ends = [np.flatnonzero(np.abs(code - value) < 1e-6)[-1] for value in range(6)]
+    vod, voc = outp[ends] - outn[ends], (outp[ends] + outn[ends]) / 2
+    assert time[-1] == pytest.approx(21e-6)
+    assert vod == pytest.approx((np.arange(6) - 127.5) * LSB_V, rel=0.01)
+    assert np.all((np.diff(vod) > 0.5 * LSB_V) & (np.diff(vod) < 1.5 * LSB_V))
+    assert np.all(np.abs(voc - 0.9) < 0.025)
+
+    shortened(demo.write_deck("step", tmp_path / "step"), "1600n")
+    demo.simulate("step", tmp_path / "step")
+    table = post.read_table(tmp_path / "step" / "step.txt")
+    assert list(table)[1:] == [name.lower() for name in deck_columns("step")[1:]]
+    time = table["time"]
+    vod = post.column(table, "outp") - post.column(table, "outn")
+    apply = post.STEPS[0][1]
+    before = vod[np.flatnonzero(time < apply)[-1]]
+    assert before == pytest.approx(-127.5 * LSB_V, rel=0.01)
+    assert vod[-1] == pytest.approx(-before, abs=0.5 * LSB_V)
