@@ -180,12 +180,13 @@ corner unless the row says otherwise.
        deck writer, and its parsing on written waveforms. With the extracted core
        the loop benches spent their time on cold operating points before every ac analysis, so
        they start with the pseudo-transient (doc/notes/loop_bench_time.md), and start-up and
-       highstart got a 5 ns largest step.
+       highstart got a 5 ns largest step. The trim bench reads its three codes from one warm
+       staircase transient instead of three cold operating points (doc/notes/trim_bench_time.md).
      - the CI log's time per bench; ``make demo``; tests/test_demo.py
      - 20 codes at ff_cold: 581 points and 46 s (was 1,603 points and 235 s); a whole ff_cold
        sweep 5 min 17 s. Step at tt 2 min 44 s. ``make demo`` 4 min 28 s at 67b86cf (dcsweep
-       121 s, step 138 s). CI at 5691f6e 35.5 min on 8 cores; the short ngspice case of the
-       demo 68 s.
+       121 s, step 138 s). CI at 5691f6e 35.5 min and at 781305f 44.9 min on 8 cores (the
+       same benches); the short ngspice case of the demo 68 s; a trim reading 15.4 s (was 29.5 s).
    * - C2
      - Second operating point at ss_cold. The followers MF1 and MF2 could not lift X1 and X2
        above the driver threshold at ss, -40 C, 1.62 V, so the sweep jumped to both outputs at

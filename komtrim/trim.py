@@ -1,7 +1,7 @@
 """Production trim of gain and mid-code offset.
 
 The procedure talks to the part through a target with two calls, write(gtrim, otrim) and
-read(code), the latter returning Vod in volts. Benches serve it with operating points of the
+read(code), the latter returning Vod in volts. Benches serve it with settled outputs of the
 transistor netlist, and a tester or the behavioural model can serve it the same way.
 """
 

@@ -1,4 +1,4 @@
-"""Production trim on transistor operating points of komtrim_analog.
+"""Production trim on the settled transistor outputs of komtrim_analog.
 
 Run by signoff as a command bench: it reads $SIGNOFF_HEADER (models, temperature, supply, seed)
 and $SIGNOFF_NETLIST (the leaf cells), trims at 27 C and 1.8 V, then measures at the run's
@@ -11,16 +11,20 @@ import sys
 from pathlib import Path
 
 from . import ngspice, trim
-from .measure import gain_error, mid_code_offset
+from .measure import LSB_V, gain_error, mid_code_offset
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 CODES = (0, trim.MID_CODE, 255)
+# each code's hold and edge, as in the dc sweep's staircase, and how still a reading must be
+SETTLE_S = 3e-6
+EDGE_S = 200e-12
+STILL_LSB = 0.01
 
 
 class AnalogTarget:
-    """Operating points of komtrim_analog at one temperature and supply, three codes a run."""
+    """Settled outputs of komtrim_analog at one temperature and supply, three codes a run."""
 
     def __init__(self, header, netlist, folder, temp, vdd):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
@@ -39,17 +43,37 @@ class AnalogTarget:
         return self.cache[key][code]
 
     def _simulate(self):
+        """One transient through the three codes, each solved warm from the last.
+
+        Each code is held for SETTLE_S with steps of at most 1 us, as in the dc sweep, and read
+        at the end of its hold. A reading that still moves by more than STILL_LSB over the last
+        third of its hold is refused.
+        """
         self.runs += 1
         header = re.sub(r"(?im)^\.temp\s.*$", f".temp {self.temp}", self.header)
+        corners = []
+        for index, code in enumerate(CODES):
+            start = index * SETTLE_S
+            corners += [f"{start + EDGE_S if index else 0:g} {code}", f"{start + SETTLE_S:g} {code}"]
         lines = [f"* trim reading {self.runs}", header, f".include {self.netlist}",
                  f".param vdd={self.vdd}", f".include {ROOT}/benches/harness.inc",
-                 f".param gtrim={self.gtrim} otrim={self.otrim}", "vcode code 0 0",
-                 ".control", "set num_threads=1"]
-        for code in CODES:
-            lines += [f"alter vcode {code}", "op", f"let vod_{code} = v(outp) - v(outn)", f"print vod_{code}"]
+                 f".param gtrim={self.gtrim} otrim={self.otrim}",
+                 f"vcode code 0 pwl({' '.join(corners)})",
+                 ".option method=gear maxord=1 trtol=1e9",
+                 ".control", "set num_threads=1", f"tran 1u {len(CODES) * SETTLE_S:g} 0 1u",
+                 "let vod = v(outp) - v(outn)"]
+        for index, code in enumerate(CODES):
+            end = (index + 1) * SETTLE_S
+            lines += [f"meas tran vod_{code} find vod at={end:g}",
+                      f"meas tran early_{code} find vod at={end - SETTLE_S / 3:g}"]
         lines += [".endc", ".end", ""]
         name = f"reading{self.runs}_{self.temp:g}C_{self.vdd:g}V"
-        values = ngspice.run("\n".join(lines), self.folder, name, [f"vod_{code}" for code in CODES])
+        wanted = [f"{kind}_{code}" for code in CODES for kind in ("vod", "early")]
+        values = ngspice.run("\n".join(lines), self.folder, name, wanted)
+        for code in CODES:
+            moved = abs(values[f"vod_{code}"] - values[f"early_{code}"]) / LSB_V
+            if moved > STILL_LSB:
+                raise ngspice.SimulationError(f"{name}: Vod at code {code} still moves by {moved:.3g} LSB")
         return {code: values[f"vod_{code}"] for code in CODES}
 
 

@@ -144,7 +144,7 @@ Yosys, Magic, Netgen, KLayout and signoff must be on the machine):
 | vi_loop | `benches/vi_loop.sp` | v2i, vcmref, both op-amps, bias | pm_deg (each loop), iref_ua, vcm_v |
 | startup | `benches/startup.sp` | komtrim_analog, VDD ramp, CLK held high, RST_N low until after the ramp | startup_us, reset_vod_v |
 | idd | `benches/idd.sp` | komtrim, code 255, clock running | idd_ma |
-| trim | `komtrim/trimbench.py` | operating points of komtrim_analog | offset_untrimmed_lsb, offset_lsb, gain_error_pct, gtrim, otrim |
+| trim | `komtrim/trimbench.py` | settled outputs of komtrim_analog at codes 0, 128 and 255, one warm staircase transient a trim setting | offset_untrimmed_lsb, offset_lsb, gain_error_pct, gtrim, otrim |
 | highstart | `benches/highstart.sp` | komtrim_analog started from both outputs at VDD | highstart_us |
 | highop | `benches/highop.sp` | operating point of komtrim_analog at code 128 from both outputs nodeset to 1.4 V | highop_voc_v |
 | core_loop | `benches/core_loop.sp` | komtrim_tia alone, array and offset trim as its summing-node load | pm_dm_deg, pm_cm_deg |
