@@ -12,15 +12,14 @@ from pathlib import Path
 
 from . import ngspice, trim
 from .measure import LSB_V, gain_error, mid_code_offset
+from .post import SWEEP_STEP, SWEEP_STILL_V
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 CODES = (0, trim.MID_CODE, 255)
-# each code's hold and edge, as in the dc sweep's staircase, and how still a reading must be
-SETTLE_S = 3e-6
+# each code is held as long as a code of the dc sweep's staircase, after an edge of 200 ps
 EDGE_S = 200e-12
-STILL_LSB = 0.01
 
 
 class AnalogTarget:
@@ -45,35 +44,35 @@ class AnalogTarget:
     def _simulate(self):
         """One transient through the three codes, each solved warm from the last.
 
-        Each code is held for SETTLE_S with steps of at most 1 us, as in the dc sweep, and read
-        at the end of its hold. A reading that still moves by more than STILL_LSB over the last
-        third of its hold is refused.
+        Each code is held for SWEEP_STEP with steps of at most 1 us, as in the dc sweep, and read
+        at the end of its hold. A reading that still moves by more than the dc sweep's
+        SWEEP_STILL_V over the last third of its hold is refused.
         """
         self.runs += 1
         header = re.sub(r"(?im)^\.temp\s.*$", f".temp {self.temp}", self.header)
         corners = []
         for index, code in enumerate(CODES):
-            start = index * SETTLE_S
-            corners += [f"{start + EDGE_S if index else 0:g} {code}", f"{start + SETTLE_S:g} {code}"]
+            start = index * SWEEP_STEP
+            corners += [f"{start + EDGE_S if index else 0:g} {code}", f"{start + SWEEP_STEP:g} {code}"]
         lines = [f"* trim reading {self.runs}", header, f".include {self.netlist}",
                  f".param vdd={self.vdd}", f".include {ROOT}/benches/harness.inc",
                  f".param gtrim={self.gtrim} otrim={self.otrim}",
                  f"vcode code 0 pwl({' '.join(corners)})",
                  ".option method=gear maxord=1 trtol=1e9",
-                 ".control", "set num_threads=1", f"tran 1u {len(CODES) * SETTLE_S:g} 0 1u",
+                 ".control", "set num_threads=1", f"tran 1u {len(CODES) * SWEEP_STEP:g} 0 1u",
                  "let vod = v(outp) - v(outn)"]
         for index, code in enumerate(CODES):
-            end = (index + 1) * SETTLE_S
+            end = (index + 1) * SWEEP_STEP
             lines += [f"meas tran vod_{code} find vod at={end:g}",
-                      f"meas tran early_{code} find vod at={end - SETTLE_S / 3:g}"]
+                      f"meas tran early_{code} find vod at={end - SWEEP_STEP / 3:g}"]
         lines += [".endc", ".end", ""]
         name = f"reading{self.runs}_{self.temp:g}C_{self.vdd:g}V"
         wanted = [f"{kind}_{code}" for code in CODES for kind in ("vod", "early")]
         values = ngspice.run("\n".join(lines), self.folder, name, wanted)
         for code in CODES:
-            moved = abs(values[f"vod_{code}"] - values[f"early_{code}"]) / LSB_V
-            if moved > STILL_LSB:
-                raise ngspice.SimulationError(f"{name}: Vod at code {code} still moves by {moved:.3g} LSB")
+            moved = abs(values[f"vod_{code}"] - values[f"early_{code}"])
+            if moved > SWEEP_STILL_V:
+                raise ngspice.SimulationError(f"{name}: Vod at code {code} still moves by {moved / LSB_V:.3g} LSB")
         return {code: values[f"vod_{code}"] for code in CODES}
 
 
