@@ -1,0 +1,9 @@
+# Bench time steps and the demo
+
+Three faults of the benches made CI slow or broke the demo.
+
+The dc sweep changed the code as a step with no breakpoint. At ff_cold the switch-driver latches regenerate within picoseconds, so the solver cut its step to about 1 ps at every code change, and it needed over a hundred points to grow the step back: 20 codes took 1,603 time points and 235 s, and whole ff_cold sweeps ran into their 15-minute limit. A pulse source (vtick) now marks every code edge as a breakpoint, and the code ramps over 200 ps from it: the same 20 codes take 581 points and 46 s, and a whole ff_cold sweep 5 min 17 s.
+
+The step deck's print step of 0.2 ns was also its largest step, since ngspice takes the print step as the largest step when none is given. The deck now gives its largest step, 1 ns, which still resolves the settling band, with the edges as breakpoints; a step run at tt takes 2 min 44 s. startup and highstart give theirs too (5 ns at least).
+
+`make demo` still expected the 256 points of a .dc sweep and stopped on a fresh clone with 'demo: Vod: expected 256 values, got 1345'. It had no test, so nothing saw the change of deck. The demo now reads the staircase through komtrim.post, prints its progress, and finished in 3 min 43 s at 781305f. Its tests run its two decks in ngspice on a short case (the first six codes and the first full-scale step) and its parsing on waveforms shaped like the staircase.
