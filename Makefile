@@ -8,9 +8,9 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/komtrim_%.spice)
 # xschem writes no parameter defaults on a top-level .subckt line
 PARAMS_komtrim_csc := units=1
 
-.PHONY: all setup schematics schematic-sources logic array demo test signoff clean
+.PHONY: all setup schematics schematic-sources logic array model demo test signoff clean
 
-all: schematic-sources schematics logic array layout
+all: schematic-sources schematics logic array layout model
 
 # the committed schematics must be what their scripts type
 schematic-sources:
@@ -48,6 +48,12 @@ array: spice/gen_array.py spice/komtrim_array.spice
 	cp spice/gen_array.py build/array/
 	$(PYTHON) build/array/gen_array.py
 	cmp build/array/komtrim_array.spice spice/komtrim_array.spice
+
+model: build/model/komtrim.osdi
+
+build/model/komtrim.osdi: model/komtrim.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 demo: setup all
 	$(PYTHON) -m komtrim.demo
@@ -87,3 +93,23 @@ crossings: all
 	signoff sim $(CROSSINGS) loop vi_loop --corner $(CROSSING_CORNERS) $(CROSSING_RUN) --at gtrim=16 --at otrim=0 --out build/crossings/loops
 	signoff sim $(CROSSINGS) startup --corner $(CROSSING_CORNERS) $(CROSSING_RUN) --at ramp_us=1 --out build/crossings/startup
 	$(if $(CROSSING_SWEEPS),signoff sim $(CROSSINGS) dcsweep --corner $(CROSSING_SWEEPS) $(CROSSING_RUN) --at gtrim=16 --at otrim=0 --out build/crossings/dcsweep)
+
+# long sweeps on the model, too long for CI; their results are committed under doc/
+MODEL_FIT := build/model/fit
+MODEL_PARAMETERS := $(MODEL_FIT)/spec/model_fit/tt/model_parameters.spice
+SWEEP_JOBS ?= 2
+
+.PHONY: model-sweeps
+model-sweeps: all
+	rm -rf $(MODEL_FIT)
+	signoff sim signoff/komtrim.toml model_fit --corner tt --out $(MODEL_FIT)
+	$(PYTHON) -m komtrim.modelsweep trim $(MODEL_PARAMETERS) doc/model_trim.md --jobs $(SWEEP_JOBS)
+	$(PYTHON) -m komtrim.modelsweep linearity $(MODEL_PARAMETERS) doc/model_linearity.md --jobs $(SWEEP_JOBS)
+
+# the trim bench's mismatch samples of a sign-off run, as a table
+RUN ?= build/signoff/komtrim
+RUN_NAME ?= the sign-off run in $(RUN)
+
+.PHONY: trim-record
+trim-record:
+	$(PYTHON) tools/trim_record.py $(RUN) doc/trim_transistors.md "$(RUN_NAME)"

@@ -69,28 +69,43 @@ def read_all(target):
     return readings
 
 
-def trim_codes(readings, gtrim=GTRIM_NOMINAL, otrim=0):
-    """Trim codes that cancel the gain error and offset seen at the given codes."""
+def gain_code(readings, gtrim=GTRIM_NOMINAL):
+    """Gain trim code that cancels the gain error seen at the given code."""
     gain = (readings.full - readings.zero) / IDEAL_SPAN_V
     relative = gain / (1 + GTRIM_STEP * (gtrim - GTRIM_NOMINAL))
     new_gtrim = GTRIM_NOMINAL + round((1 / relative - 1) / GTRIM_STEP)
     if not 0 <= new_gtrim <= GTRIM_MAX:
         raise TrimError(f"gain error {(relative - 1) * 100:+.2f} % needs GTRIM {new_gtrim}, outside 0 to {GTRIM_MAX}")
+    return new_gtrim
 
-    # the offset trim current scales with the reference, as the signal does
-    scale = (1 + GTRIM_STEP * (new_gtrim - GTRIM_NOMINAL)) / (1 + GTRIM_STEP * (gtrim - GTRIM_NOMINAL))
-    untrimmed = readings.offset_lsb - otrim * OTRIM_STEP_LSB
-    new_otrim = round(-untrimmed * scale / OTRIM_STEP_LSB)
+
+def offset_code(readings, otrim=0):
+    """Offset trim code that cancels the mid-code offset seen at the given code.
+
+    The offset trim current scales with the reference, as the signal does, so its step is half an
+    LSB of the gain that the readings show.
+    """
+    gain = (readings.full - readings.zero) / IDEAL_SPAN_V
+    step = OTRIM_STEP_LSB * gain
+    untrimmed = readings.offset_lsb - otrim * step
+    new_otrim = round(-untrimmed / step)
     if abs(new_otrim) > OTRIM_MAX:
         raise TrimError(f"offset {untrimmed:+.2f} LSB needs OTRIM {new_otrim}, outside +-{OTRIM_MAX}")
-    return new_gtrim, new_otrim
+    return new_otrim
 
 
 def trim(target):
-    """Read at nominal trims, write both trim codes, and read again."""
+    """Read at nominal trims and write the gain trim, then read again and write the offset trim.
+
+    The offset is read after the gain trim because a gain trim moves an offset that comes from
+    currents and leaves one that comes from the amplifier, and the readings cannot tell them apart.
+    """
     target.write(GTRIM_NOMINAL, 0)
     before = read_all(target)
-    gtrim, otrim = trim_codes(before)
+    gtrim = gain_code(before)
+    target.write(gtrim, 0)
+    gained = read_all(target)
+    otrim = offset_code(gained)
     target.write(gtrim, otrim)
     after = read_all(target)
     return Result(gtrim, otrim, before, after)

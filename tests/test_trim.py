@@ -3,15 +3,16 @@ import math
 import pytest
 
 from komtrim.measure import LSB_V
-from komtrim.trim import TrimError, trim, trim_codes, read_all, Readings
+from komtrim.trim import TrimError, trim, gain_code, offset_code, read_all, Readings
 
 
 class IdealPart:
     """An ideal DAC with a chosen gain error and offset, trimmed as the macro is."""
 
-    def __init__(self, gain_error_pct=0.0, offset_lsb=0.0, otrim_sign=1, gtrim_sign=1):
+    def __init__(self, gain_error_pct=0.0, offset_lsb=0.0, otrim_sign=1, gtrim_sign=1, offset_current=False):
         self.gain = 1 + gain_error_pct / 100
         self.offset = offset_lsb * LSB_V
+        self.offset_current = offset_current
         self.otrim_sign = otrim_sign
         self.gtrim_sign = gtrim_sign
         self.gtrim, self.otrim = 16, 0
@@ -22,6 +23,8 @@ class IdealPart:
     def read(self, code):
         scale = self.gain * (1 + self.gtrim_sign * 0.0025 * (self.gtrim - 16))
         trim_current = self.otrim_sign * self.otrim * LSB_V / 2
+        if self.offset_current:
+            return scale * ((code - 127.5) * LSB_V + trim_current + self.offset / self.gain)
         return scale * ((code - 127.5) * LSB_V + trim_current) + self.offset
 
 
@@ -98,6 +101,18 @@ def test_errors_beyond_range_fail():
 
 def test_codes_account_for_written_trims():
     part = IdealPart(gain_error_pct=1.0, offset_lsb=2.0)
+    fresh = Readings(*(IdealPart(1.0, 2.0).read(c) for c in (0, 128, 255)))
     part.write(20, -3)
     readings = read_all(part)
-    assert trim_codes(readings, 20, -3) == trim_codes(Readings(*(IdealPart(1.0, 2.0).read(c) for c in (0, 128, 255))))
+    assert gain_code(readings, 20) == gain_code(fresh)
+    assert offset_code(readings, -3) == offset_code(fresh)
+
+
+# the offset is read again after the gain trim, so large offsets with large gain errors trim
+# whether they come from the amplifier or from currents that the gain trim scales
+@pytest.mark.parametrize("current", [False, True])
+@pytest.mark.parametrize("error, offset", [(-3.4, 14.0), (-3.4, -14.0), (3.5, 14.0), (3.5, -14.0)])
+def test_large_offset_with_large_gain_error(error, offset, current):
+    result = trim(IdealPart(gain_error_pct=error, offset_lsb=offset, offset_current=current))
+    assert abs(result.after.gain_error_pct) <= 0.13
+    assert abs(result.after.offset_lsb) <= 0.26
