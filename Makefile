@@ -12,9 +12,9 @@ PARAMS_komtrim_csc := units=1
 
 all: schematic-sources schematics logic array layout
 
-# the committed schematics must be what their scripts type
+# v2i and otrim are typed by a script, and the committed files must be what it writes
 schematic-sources:
-	$(PYTHON) xschem/gen/check.py
+	$(PYTHON) xschem/gen/regular.py --check
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
