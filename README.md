@@ -92,7 +92,8 @@ which CI prints.
 | OUTP, OUTN | output | 0.9 V +- 0.3 V each, loaded by 2 pF in the testbenches |
 
 The subcircuits and their ports are listed in the table below. Leaf cells are xschem schematics
-in `xschem/`, typed by the scripts in `xschem/gen/` (see its README). The levels above are SPICE
+in `xschem/` (see its README). Six are drawn, and v2i and otrim are typed by
+`xschem/gen/regular.py`. The levels above are SPICE
 in `spice/`. The array netlist is written by `spice/gen_array.py`, and the logic netlist by Yosys
 and `tools/logic_spice.py` into `build/logic/`.
 

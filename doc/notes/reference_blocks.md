@@ -1,6 +1,6 @@
 # Reference blocks
 
-The reference current and the common-mode reference come from two loops around the same op-amp cell. In v2i the op-amp forces the selected tap of a resistor string to VREF through a PMOS pass device, and a matched PMOS copy sources the same current out of IREF into the bias block. In vcmref the op-amp drives the top of a three-unit string whose lower two units are fed back, so VCM is 1.5 x VREF. The schematics were typed by a short script, because the string and the tap tree are regular.
+The reference current and the common-mode reference come from two loops around the same op-amp cell. In v2i the op-amp forces the selected tap of a resistor string to VREF through a PMOS pass device, and a matched PMOS copy sources the same current out of IREF into the bias block. In vcmref the op-amp drives the top of a three-unit string whose lower two units are fed back, so VCM is 1.5 x VREF. The v2i schematic is typed by `xschem/gen/regular.py`, because its trim string and tap tree are regular, and the vcmref and op-amp schematics are drawn.
 
 ## Op-amp
 
