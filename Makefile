@@ -42,6 +42,10 @@ build/logic/komtrim_logic.json: rtl/komtrim_logic.sv rtl/synth.tcl
 build/logic/komtrim_logic.spice: build/logic/komtrim_logic.json tools/logic_spice.py
 	$(PYTHON) tools/logic_spice.py $< $(SC_SPICE) $@ CLK RST_N D T B
 
+.PHONY: logic-bench
+logic-bench: logic
+	$(PYTHON) -m komtrim.logicbench
+
 # the committed array netlist must be what its script writes
 array: spice/gen_array.py spice/komtrim_array.spice
 	@mkdir -p build/array
