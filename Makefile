@@ -46,6 +46,11 @@ build/logic/komtrim_logic.spice: build/logic/komtrim_logic.json tools/logic_spic
 logic-bench: logic
 	$(PYTHON) -m komtrim.logicbench
 
+# the logic through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
 # the committed array netlist must be what its script writes
 array: spice/gen_array.py spice/komtrim_array.spice
 	@mkdir -p build/array
