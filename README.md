@@ -55,8 +55,8 @@ the row, with where it fell.
 | gain_error | trimmed gain error, 1.62 and 1.98 V, -40 and 125 C | +-1 % | -0.34 % | -0.49 % (ff_cold, 125 C, 1.62 V) | met |
 | idd | supply current, code 255 | 1.5 mA | 0.825 mA | | met |
 | model_agreement | model against transistors | 0.25 LSB | no model yet | | pending |
-| logic_bench, logic_reset | logic bench and reset test | 0 | no bench yet | | pending |
-| flow_setup, flow_hold, flow_route | OpenROAD flow | 0 | no flow yet | | pending |
+| logic_bench, logic_reset | logic bench and reset test | 0 | not in that run (see Logic) | | built after the run |
+| flow_setup, flow_hold, flow_route | OpenROAD flow | 0 | not in that run (see Logic) | | built after the run |
 | latch_hold (own) | early_mv | 2.34 mV | 0.0071 mV | 0.0075 mV (ss_hot) | met |
 | sum_excursion (own) | summing-node excursion | 100 mV | 83.9 mV | 98.6 mV (ss_hot_rlow) | met |
 | vocm_mismatch_low (own) | lowest Voc, 8 samples at tt | 0.875 V | 0.8923 V | | met |
@@ -148,6 +148,8 @@ Yosys, Magic, Netgen, KLayout and signoff must be on the machine):
 | highstart | `benches/highstart.sp` | komtrim_analog started from both outputs at VDD | highstart_us |
 | highop | `benches/highop.sp` | operating point of komtrim_analog at code 128 from both outputs nodeset to 1.4 V | highop_voc_v |
 | core_loop | `benches/core_loop.sp` | komtrim_tia alone, array and offset trim as its summing-node load | pm_dm_deg, pm_cm_deg |
+| logic | `komtrim/logicbench.py` | komtrim_logic as RTL and as its cell netlist in Icarus, with a model of the 19 latches and the ideal transfer (see Logic) | failures, unknowns |
+| flow | `flow/run.sh` | komtrim_logic through the stock OpenROAD flow, slow and fast corners, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 Waveform figures are computed by `komtrim/post.py` and `komtrim/measure.py`, which have their
 own tests in `tests/`. The tia brings the feedback side of its loop (Rf, Cf and the tap string) out
@@ -162,6 +164,16 @@ gain at slow transistors with low resistors), highstart (recovery from both outp
 10 us), power_up_code (Vod below -0.55 V after power-up with CLK high and RST_N low), highop (the
 operating point solved from both outputs at 1.4 V has Voc within 0.9 V +- 25 mV) and
 vocm_mismatch_low and vocm_mismatch_high (Voc over the 8 mismatch samples at tt).
+
+## Logic
+
+`make logic-bench` runs the self-checking bench and the reset test of `tb/` in Icarus, on the RTL
+and on the netlist of `make logic`, with a behavioural model of the 19 latches and the ideal Vod.
+`make flow` takes the RTL through the stock OpenROAD flow (`flow/`) into `build/flow`, timed at
+ss, 100 C, 1.60 V and ff, -40 C, 1.95 V with a 5 % derate. At f23ff70,
+`signoff sim` gave 0 failures in 117,368 checks on each view, 0 unknowns, 47.31 ns of setup
+slack (slow), 0.205 ns of hold slack (fast) and no route violation, in 51 s for the flow.
+doc/notes/logic_bench_and_flow.md gives the traps that were met.
 
 ## Layout
 
