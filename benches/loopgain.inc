@@ -11,6 +11,8 @@ izn 0 xdut.fbn dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 optran 0 0 0 100n 10u 0
 save v(OUTP) v(OUTN) v(xdut.fbp) v(xdut.fbn) i(v.xdut.vbreakp) i(v.xdut.vbreakn)
 op
@@ -46,6 +48,11 @@ foreach code 0 128 255
     let loop_gain = (tv*ti - 1)/(tv + ti + 2)
     let gain_db = db(loop_gain)
     let phase_deg = 180/pi*cph(loop_gain)
+    if $mode < 0
+      wrdata loop_dm_{$code}.txt gain_db phase_deg
+    else
+      wrdata loop_cm_{$code}.txt gain_db phase_deg
+    end
 
     let f_cross = -1
     let phase_cross = 1000
