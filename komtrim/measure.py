@@ -132,3 +132,64 @@ def crossings(time, value, level, rising=True):
         index = np.flatnonzero(above[:-1] & ~above[1:])
     share = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + share * (time[index + 1] - time[index])
+
+
+def glitch(time, value, edge, final, stop, share=0.1):
+    """Largest move of a step against its direction, from the edge until the waveform has passed its
+    value at the edge by share of the step, and the time of that move after the edge.
+
+    The switches' feedthrough can carry the output a few millivolts the right way before the glitch,
+    so the window is closed only once the step is well under way and not at the first crossing.
+    """
+    time, value = _waveform(time, value)
+    inside = _window(time, edge, stop)
+    start = float(np.interp(edge, time, value))
+    step = float(final) - start
+    if not math.isfinite(step) or step == 0:
+        raise MeasurementError(f"no step from {start:.6g} V to {final!r}")
+    direction = math.copysign(1.0, step)
+    times = np.concatenate(([edge], time[inside]))
+    against = direction * (start - np.concatenate(([start], value[inside])))
+    under_way = np.flatnonzero(against < -share * abs(step))
+    if under_way.size == 0:
+        raise MeasurementError(f"the step from {start:.6g} V never passes {share:.0%} of its size by {stop:.4g} s")
+    worst = int(np.argmax(against[:under_way[0]]))
+    return max(float(against[worst]), 0.0), float(times[worst] - edge)
+
+
+def spectral_density(frequency, density, at):
+    """A noise density at one frequency, interpolated on log scales."""
+    frequency, density = _spectrum(frequency, density)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:.4g} Hz lies outside the spectrum ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(density))))
+
+
+def integrated_noise(frequency, density, start, stop):
+    """Rms value of a noise density (per root hertz) from start to stop.
+
+    Between points the power density is taken as a power of frequency, as ngspice integrates it.
+    """
+    frequency, density = _spectrum(frequency, density)
+    if not frequency[0] <= start < stop <= frequency[-1]:
+        raise MeasurementError(f"band {start:.4g} to {stop:.4g} Hz lies outside the spectrum ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
+    inside = (frequency > start) & (frequency < stop)
+    edges = np.concatenate(([start], frequency[inside], [stop]))
+    power = np.array([spectral_density(frequency, density, f) for f in edges]) ** 2
+    low, high = edges[:-1], edges[1:]
+    exponent = np.log(power[1:] / power[:-1]) / np.log(high / low)
+    flat = np.abs(exponent + 1) < 1e-9
+    slope = np.where(flat, 0.0, exponent + 1)
+    area = np.where(flat, power[:-1] * low * np.log(high / low),
+                    power[:-1] * low / np.where(flat, 1.0, slope) * ((high / low) ** slope - 1))
+    return float(math.sqrt(np.sum(area)))
+
+
+def _spectrum(frequency, density):
+    frequency = _finite("frequency", frequency)
+    density = _finite("density", density, frequency.size)
+    if frequency.size < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must be positive and rise at every point")
+    if np.any(density <= 0):
+        raise MeasurementError(f"density: value {int(np.flatnonzero(density <= 0)[0])} is not positive")
+    return frequency, density

@@ -5,6 +5,7 @@ Usage: python3 -m komtrim.post BENCH [FOLDER]
 FOLDER defaults to $SIGNOFF_DIR. A file that is missing, short or garbled exits non-zero.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -23,6 +24,9 @@ VOC_BAND_V = 0.010
 # the code staircase of the dc sweep, and how still its last two samples of a code must be
 SWEEP_STEP = 3e-6
 SWEEP_STILL_V = 0.01 * LSB_V
+# noise: spot frequency and band, the band reaching 20 times past the 45 MHz loop unity gain
+NOISE_SPOT = 10e3
+NOISE_BAND = (10.0, 1e9)
 
 
 def read_table(path):
@@ -88,7 +92,7 @@ def step(folder):
     rising = measure.crossings(time, clock, high / 2, rising=True)
     falling = measure.crossings(time, clock, high / 2, rising=False)
 
-    settle, dip, early = [], [], []
+    settle, dip, early, glitch = [], [], [], []
     for register, apply in STEPS:
         # the edges must be where the sources put them
         for edges, wanted in ((rising, register), (falling, apply)):
@@ -98,12 +102,16 @@ def step(folder):
         settle.append(value)
         dip += [measure.excursion(time, node, apply, apply + STEP_WINDOW) for node in sums]
         early.append(measure.excursion(time, vod, register, apply))
+        glitch.append(measure.glitch(time, vod, apply, final, apply + STEP_WINDOW)[0])
     return {
         "settle_ns": max(settle) * 1e9,
         "settle_rise_ns": settle[0] * 1e9,
         "settle_fall_ns": settle[1] * 1e9,
         "sum_dip_mv": max(dip) * 1e3,
         "early_mv": max(early) * 1e3,
+        "glitch_mv": max(glitch) * 1e3,
+        "glitch_rise_mv": glitch[0] * 1e3,
+        "glitch_fall_mv": glitch[1] * 1e3,
     }
 
 
@@ -132,7 +140,47 @@ def highstart(folder):
     return {"highstart_us": settle * 1e6, "highstart_vod_v": vod, "highstart_voc_v": voc}
 
 
-BENCHES = {"dcsweep": dcsweep, "step": step, "startup": startup, "highstart": highstart}
+def read_totals(path):
+    """The 'name = value' lines that ngspice prints from a noise summary plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    totals = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        try:
+            totals[name.strip().lower()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable line '{line.strip()}'") from None
+    if "onoise_total" not in totals:
+        raise MeasurementError(f"{path}: no onoise_total")
+    return totals
+
+
+def noise(folder):
+    table = read_table(folder / "noise.txt")
+    frequency, density = table[next(iter(table))], column(table, "onoise_spectrum")
+    rms = measure.integrated_noise(frequency, density, *NOISE_BAND)
+
+    # the thermal noise of every resistor inside the DAC, which is zero if the kit's poly
+    # resistor model turns into a noiseless behavioural source
+    totals = read_totals(folder / "noise_parts.txt")
+    resistors = [value for name, value in totals.items()
+                 if name.startswith("onoise_total_r.xdut.") and name.endswith("_thermal")]
+    poly = math.sqrt(sum(value ** 2 for value in resistors))
+    if poly <= 0:
+        raise MeasurementError(f"the {len(resistors)} resistors of the DAC make no noise")
+    return {
+        "noise_10k_nv": measure.spectral_density(frequency, density, NOISE_SPOT) * 1e9,
+        "noise_uv": rms * 1e6,
+        "noise_lsb": rms / LSB_V,
+        "noise_resistors_uv": poly * 1e6,
+    }
+
+
+BENCHES = {"dcsweep": dcsweep, "step": step, "startup": startup, "highstart": highstart, "noise": noise}
 
 
 def main(arguments):

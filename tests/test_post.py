@@ -77,18 +77,27 @@ def test_dcsweep_unsettled_code_fails(tmp_path):
     assert post.dcsweep(tmp_path)["dnl_max_lsb"] < 1e-6
 
 
-def step_waves(tau=20e-9, early=0.0, dip=0.05):
+def step_waves(tau=20e-9, early=0.0, dip=0.05, glitch=(0.0, 0.0), kick=0.0):
     time = np.arange(0, 5130e-9, 0.2e-9)
     clock = np.where(((time - 250e-9) % 250e-9 < 125e-9) & (time >= 250e-9), 1.8, 0.0)
     vod = np.full(time.size, -0.6)
     sump = np.full(time.size, 0.6)
-    for (register, apply), start, stop in zip(post.STEPS, (-0.6, 0.6), (0.6, -0.6)):
+    for (register, apply), start, stop, size in zip(post.STEPS, (-0.6, 0.6), (0.6, -0.6), glitch):
         # the switches move 1 ns after the edge, as the drivers' delay has them
         after = time >= apply + 1e-9
         vod[after] = stop + (start - stop) * np.exp(-(time[after] - apply - 1e-9) / tau)
         sump[after] = 0.6 - dip * np.exp(-(time[after] - apply - 1e-9) / tau)
         slip = (time >= register + 1e-9) & (time < apply)
         vod[slip] += early
+        if size or kick:
+            # feedthrough the right way, then a half sine the wrong way, then the step
+            direction = np.sign(stop - start)
+            vod[after] = stop + (start + early - stop) * np.exp(-np.clip(time[after] - apply - 6e-9, 0, None) / tau)
+            vod[(time >= apply) & (time < apply + 1e-9)] = start + early
+            spike = (time >= apply + 0.2e-9) & (time < apply + 0.6e-9)
+            vod[spike] += direction * kick
+            bump = (time >= apply + 1e-9) & (time < apply + 5e-9)
+            vod[bump] -= direction * size * np.sin(np.pi * (time[bump] - apply - 1e-9) / 4e-9)
     return time, clock, vod, sump
 
 
@@ -121,3 +130,111 @@ def test_main_fails_on_missing_file(tmp_path, capsys):
     assert post.main(["step", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
     assert post.main(["nobench", str(tmp_path)]) == 2
+
+
+def test_step_glitch_of_known_size(tmp_path):
+    write_step(tmp_path, *step_waves(glitch=(0.04, 0.04), kick=0.004))
+    figures = post.step(tmp_path)
+    assert figures["glitch_mv"] == pytest.approx(40, rel=0.01)
+    assert figures["glitch_rise_mv"] == pytest.approx(40, rel=0.01)
+    assert figures["glitch_fall_mv"] == pytest.approx(40, rel=0.01)
+
+
+def test_step_without_glitch_reads_zero(tmp_path):
+    write_step(tmp_path, *step_waves())
+    assert post.step(tmp_path)["glitch_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_step_glitch_the_right_way_is_not_counted(tmp_path):
+    write_step(tmp_path, *step_waves(glitch=(-0.04, -0.04)))
+    assert post.step(tmp_path)["glitch_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_step_glitch_counts_from_the_applying_edge(tmp_path):
+    # a wrong-way move of 100 mV after the registering edge shifts the start value, and is early_mv's
+    write_step(tmp_path, *step_waves(early=-0.1, glitch=(0.04, 0.04)))
+    figures = post.step(tmp_path)
+    assert figures["glitch_mv"] == pytest.approx(40, rel=0.01)
+    assert figures["early_mv"] == pytest.approx(100, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.04, 0.025), (0.025, 0.04)])
+def test_step_glitch_worst_of_both_steps(tmp_path, rise, fall):
+    write_step(tmp_path, *step_waves(glitch=(rise, fall)))
+    figures = post.step(tmp_path)
+    assert figures["glitch_mv"] == pytest.approx(40, rel=0.01)
+    assert figures["glitch_rise_mv"] == pytest.approx(rise * 1e3, rel=0.01)
+    assert figures["glitch_fall_mv"] == pytest.approx(fall * 1e3, rel=0.01)
+
+
+def test_step_without_a_step_fails(tmp_path):
+    time, clock, vod, sump = step_waves()
+    write_step(tmp_path, time, clock, np.full(time.size, -0.6), sump)
+    with pytest.raises(MeasurementError, match="step"):
+        post.step(tmp_path)
+
+
+def test_step_garbled_fails(tmp_path):
+    time, clock, vod, sump = step_waves(glitch=(0.04, 0.04))
+    write_step(tmp_path, time, clock, np.where(np.abs(time - 1127e-9) < 1e-9, np.nan, vod), sump)
+    with pytest.raises(MeasurementError, match="not finite"):
+        post.step(tmp_path)
+    text = (tmp_path / "step.txt").read_text().splitlines()
+    (tmp_path / "step.txt").write_text("\n".join(text[:5000] + [text[5000].replace("e", "x", 1)] + text[5001:]) + "\n")
+    with pytest.raises(MeasurementError):
+        post.step(tmp_path)
+
+
+def noise_files(folder, density, frequency=None, resistors=(1e-4, 5e-5), total=None):
+    if frequency is None:
+        frequency = 10 * 10 ** (np.arange(161) / 20)
+    write(folder / "noise.txt", ["frequency", "onoise_spectrum"], [frequency, density(frequency)])
+    lines = ["inoise_total = 1.0e+03", f"onoise_total = {total or 3e-4:.10e}",
+             "onoise_total_rt4_thermal = 2.0e-08", "inoise_total_r.xdut.xtia.x11.x0.rbody_thermal = 1.0e+00"]
+    lines += [f"onoise_total_r.xdut.xtia.x{index}.x0.rbody_thermal = {value:.10e}" for index, value in enumerate(resistors)]
+    (folder / "noise_parts.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_noise_white_of_known_size(tmp_path):
+    noise_files(tmp_path, lambda f: np.full(f.size, 40e-9))
+    figures = post.noise(tmp_path)
+    assert figures["noise_10k_nv"] == pytest.approx(40, rel=1e-9)
+    assert figures["noise_uv"] == pytest.approx(40e-3 * np.sqrt(1e9 - 10), rel=1e-6)
+    assert figures["noise_lsb"] == pytest.approx(40e-9 * np.sqrt(1e9 - 10) / LSB_V, rel=1e-6)
+    assert figures["noise_resistors_uv"] == pytest.approx(np.hypot(100, 50), rel=1e-9)
+
+
+def test_noise_flicker_of_known_size(tmp_path):
+    noise_files(tmp_path, lambda f: 1e-6 / np.sqrt(f))
+    figures = post.noise(tmp_path)
+    assert figures["noise_10k_nv"] == pytest.approx(10, rel=1e-9)
+    assert figures["noise_uv"] == pytest.approx(np.sqrt(np.log(1e8)), rel=1e-6)
+
+
+def test_noise_band_must_be_covered(tmp_path):
+    noise_files(tmp_path, lambda f: np.full(f.size, 40e-9), frequency=10 * 10 ** (np.arange(141) / 20))
+    with pytest.raises(MeasurementError, match="outside"):
+        post.noise(tmp_path)
+
+
+def test_noise_silent_resistors_fail(tmp_path):
+    noise_files(tmp_path, lambda f: np.full(f.size, 40e-9), resistors=(0.0, 0.0))
+    with pytest.raises(MeasurementError, match="no noise"):
+        post.noise(tmp_path)
+
+
+def test_noise_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        post.noise(tmp_path)
+    noise_files(tmp_path, lambda f: np.full(f.size, 40e-9))
+    (tmp_path / "noise_parts.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        post.noise(tmp_path)
+    noise_files(tmp_path, lambda f: np.where(f > 1e6, 0.0, 40e-9))
+    with pytest.raises(MeasurementError, match="not positive"):
+        post.noise(tmp_path)
+    noise_files(tmp_path, lambda f: np.full(f.size, 40e-9))
+    with (tmp_path / "noise_parts.txt").open("a") as text:
+        text.write("onoise_total_r.xdut.xtia.x9.x0.rbody_thermal = garbled\n")
+    with pytest.raises(MeasurementError, match="unreadable"):
+        post.noise(tmp_path)
