@@ -8,7 +8,7 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/komtrim_%.spice)
 # xschem writes no parameter defaults on a top-level .subckt line
 PARAMS_komtrim_csc := units=1
 
-.PHONY: all setup schematics schematic-sources logic array demo test signoff clean
+.PHONY: all setup schematics schematic-sources logic array demo test signoff clean datasheet-plots
 
 all: schematic-sources schematics logic array layout
 
@@ -51,6 +51,12 @@ array: spice/gen_array.py spice/komtrim_array.spice
 
 demo: setup all
 	$(PYTHON) -m komtrim.demo
+
+# doc/datasheet_*.png from the typical runs of dcsweep, step, loop and noise in a sign-off folder
+DATASHEET_RUNS ?= build/signoff/komtrim/spec
+
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUNS) doc
 
 RUN_SIGNOFF = status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
