@@ -131,6 +131,7 @@ Yosys, Magic, Netgen, KLayout and signoff must be on the machine):
 |---|---|
 | `make demo` | installs the Python packages, builds the netlists, runs the 256-code transfer and the full-scale step at typical with ngspice, prints the figures against their limits and writes `build/demo/transfer.png` and `build/demo/step.png` |
 | `make test` | installs the Python packages, builds everything, runs the Python tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make datasheet-plots` | writes `doc/datasheet_*.png` (transfer with DNL and INL, full-scale step, loop gains, output noise) from the tt runs of dcsweep, step, loop and noise in `DATASHEET_RUNS` (default `build/signoff/komtrim/spec`) |
 
 `.ci/run` calls `make test`.
 
@@ -139,7 +140,7 @@ Yosys, Magic, Netgen, KLayout and signoff must be on the machine):
 | bench | deck | circuit | figures |
 |---|---|---|---|
 | dcsweep | `benches/dcsweep.sp` | komtrim_analog, CLK low, the code stepped every 3 us and solved warm (see doc/notes/dc_sweep_cold_start.md) | span_v, dnl_max_lsb, inl_max_lsb, vocm_min_v, vocm_max_v, offset_lsb |
-| step | `benches/step.sp` | komtrim, 4 MHz, 0 to 255 and back | settle_ns, sum_dip_mv, early_mv |
+| step | `benches/step.sp` | komtrim, 4 MHz, 0 to 255 and back | settle_ns, sum_dip_mv, early_mv, glitch_mv |
 | loop | `benches/loop.sp` | komtrim_analog, codes 0, 128, 255, Tian's double injection | pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, ugf_ratio |
 | vi_loop | `benches/vi_loop.sp` | v2i, vcmref, both op-amps, bias | pm_deg (each loop), iref_ua, vcm_v |
 | startup | `benches/startup.sp` | komtrim_analog, VDD ramp, CLK held high, RST_N low until after the ramp | startup_us, reset_vod_v |
@@ -148,6 +149,7 @@ Yosys, Magic, Netgen, KLayout and signoff must be on the machine):
 | highstart | `benches/highstart.sp` | komtrim_analog started from both outputs at VDD | highstart_us |
 | highop | `benches/highop.sp` | operating point of komtrim_analog at code 128 from both outputs nodeset to 1.4 V | highop_voc_v |
 | core_loop | `benches/core_loop.sp` | komtrim_tia alone, array and offset trim as its summing-node load | pm_dm_deg, pm_cm_deg |
+| noise | `benches/noise.sp` | komtrim_analog at code 128, CLK low, `.noise` of V(OUTP, OUTN) from 10 Hz to 1 GHz | noise_10k_nv, noise_uv, noise_lsb, noise_resistors_uv |
 
 Waveform figures are computed by `komtrim/post.py` and `komtrim/measure.py`, which have their
 own tests in `tests/`. The tia brings the feedback side of its loop (Rf, Cf and the tap string) out
@@ -161,7 +163,14 @@ every corner), sum_excursion (summing-node excursion at most 100 mV), gain_error
 gain at slow transistors with low resistors), highstart (recovery from both outputs at VDD within
 10 us), power_up_code (Vod below -0.55 V after power-up with CLK high and RST_N low), highop (the
 operating point solved from both outputs at 1.4 V has Voc within 0.9 V +- 25 mV) and
-vocm_mismatch_low and vocm_mismatch_high (Voc over the 8 mismatch samples at tt).
+vocm_mismatch_low and vocm_mismatch_high (Voc over the 8 mismatch samples at tt), and output_noise
+(differential output noise from 10 Hz to 1 GHz at most 0.1 LSB rms at every corner).
+
+glitch_mv is the largest move of Vod against the direction of a full-scale step after the
+applying CLK edge, the worse of the two steps (doc/notes/step_glitch.md). The noise figures come
+from a `.noise` analysis at the static operating point with the latches transparent. ngspice has
+no periodic noise analysis and its devices make no noise in a transient, so they estimate the noise
+of the clocked DAC (doc/notes/noise_bench.md).
 
 ## Layout
 
@@ -178,4 +187,5 @@ of the schematic. doc/notes/tia_layout.md gives its placement and sign-off figur
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design review, with their fixes and the runs that cover them.
+- `doc/datasheet_*.png`: the datasheet's plots, written by `tools/datasheet_plots.py` from a typical-corner run.
 - `doc/notes/`: design failures met on the way, each with its cause and fix.
