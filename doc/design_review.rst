@@ -3,10 +3,11 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, working cases by hand
 from kit parameters. A second reading of the plan added cases R1 to R5, the work on corners and
-mismatch added C1 to C5, and the changed core was reviewed again (T1 to T4). Each finding below
-gives the failing case, its severity, the fix, and the bench or row that covers it. The status
-column says what the last recorded run showed. Every figure is from the schematic at the typical
-corner unless the row says otherwise.
+mismatch added C1 to C5, and the changed core was reviewed again (T1 to T4). The sweep of the trim
+procedure on the model found M1, and a reviewer with no part in the model, the trim change, the
+logic bench and the flow found M2 to M7. Each finding below gives the failing case, its severity,
+the fix, and the bench or row that covers it. The status column says what the last recorded run
+showed. Every figure is from the schematic at the typical corner unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +263,62 @@ corner unless the row says otherwise.
      - None needed: a 25 % mismatch of that current refers to about 0.2 mV at the input.
      - trim (offset rows over mismatch)
      - Estimate, not simulated.
+   * - M1
+     - A part with a large offset from the amplifier and a large gain error. The procedure
+       scaled the offset read at nominal trims by the gain trim's change, which suits an offset
+       from currents only: 14 LSB of amplifier offset with -3.4 % of gain ended 0.6 LSB off.
+     - serious
+     - The gain trim is written first, the three codes are read again, and the offset trim is
+       set from that reading (doc/notes/trim_offset_after_gain.md). A trim takes one reading
+       more.
+     - tests/test_trim.py (both kinds of offset), `make model-sweeps` (1,000 parts on the model)
+     - Every part of the sweep within limits: trimmed offset -0.251 to +0.251 LSB.
+   * - M2
+     - The test cases of the logic bench's reader (tests/cases/logic/*.log) were caught by the
+       ignore list's ``*.log``, so a clean clone failed four tests.
+     - serious
+     - An exception for tests/cases in the ignore list, and the files committed.
+     - tests/test_logicbench.py in the clean-clone CI run
+     - Fixed at 8557f10.
+   * - M3
+     - The specification's 17 codes cannot see a model with D0 and D4 swapped (bits i and i + 4
+       move together in them, and 128 sets none of bits 0 to 6): 0.000 LSB at the 17 codes, 14.94
+       LSB at codes 1 and 16. Nor can they see unequal cell weights between them.
+     - moderate
+     - The same clocked run goes on through the codes of single bits (1, 2, 4, ..., 64), bound by
+       the project row model_agreement_bits. The model's cell weights are fitted equal at a
+       corner, so the array's linearity stays with the dcsweep bench on transistors.
+     - model (model_agreement, model_agreement_bits), tests/test_model.py (every pair of bits
+       differs in some code)
+     - See the README's results.
+   * - M4
+     - Nothing checked the model's register and latch timing: a model that registers on the
+       falling edge passed every test and the comparison, since the run sets D up before the
+       rising edge and holds it past the falling one.
+     - minor
+     - A test moves D while CLK is high and reads Vod before and after the next edges.
+     - tests/test_model.py
+     - Passes.
+   * - M5
+     - The flow's route count read only the design-rule errors, so a route with antenna
+       violations met flow_route.
+     - minor
+     - route_violations adds the antenna violating nets, and a report without either count fails.
+     - tests/test_flowreport.py, flow
+     - 0 at the last run.
+   * - M6
+     - The model's slew rate was the tia step's largest slope (55.4 V/us at tt), used inside the
+       tanh of the settling equation, where a full-scale step then peaks at 39.1 V/us.
+     - minor
+     - tau comes from the step's linear tail, and the slew rate is chosen so that the model's
+       equation reaches half the step when the tia does.
+     - tests/test_model.py (the equation's own step is recovered), model_fit
+     - At tt 36.8 V/us and 24.5 ns; the equation settles to 0.5 LSB in 159 ns against 141 ns
+       for the tia block run.
+   * - M7
+     - tools/trim_record.py wrote no table at all when one sample had no figures, so a refused
+       trim left no record.
+     - minor
+     - A sample without figures is listed as a miss with the last line of its log.
+     - tests/test_trim_record.py
+     - Passes.

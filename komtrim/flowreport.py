@@ -54,15 +54,18 @@ def read_timing(text):
 
 
 def read_route(text):
-    """Violations left after the last iteration of detailed routing, from 5_2_route.json."""
+    """Design-rule and antenna violations left after detailed routing, from 5_2_route.json."""
     try:
         metrics = json.loads(text)
     except json.JSONDecodeError as error:
         raise ReportError(f"route metrics are not JSON: {error}") from None
-    value = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
-    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
-        raise ReportError(f"no violation count in the route metrics (found {value!r})")
-    return value
+    total = 0
+    for key in ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"):
+        value = metrics.get(key) if isinstance(metrics, dict) else None
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise ReportError(f"no count {key} in the route metrics (found {value!r})")
+        total += value
+    return total
 
 
 def figures(work):

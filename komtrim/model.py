@@ -180,8 +180,31 @@ def static_fit(current, vod):
     return vos, r1, r2, r3
 
 
+def model_step(time, initial, final, slew_rate, tau):
+    """Vod of the model's settling equation after a step of its target at time zero."""
+    vod = np.empty_like(time)
+    vod[0] = initial
+    for index in range(1, time.size):
+        error = final - vod[index - 1]
+        vod[index] = vod[index - 1] + (time[index] - time[index - 1]) * slew_rate * np.tanh(error / (slew_rate * tau))
+    return vod
+
+
+def crossing(time, share, level):
+    """Time of the last rise of share through level, interpolated."""
+    index = np.flatnonzero(share < level)[-1]
+    if index + 1 >= time.size:
+        raise MeasurementError("the step never reaches half way")
+    fraction = (level - share[index]) / (share[index + 1] - share[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def step_fit(time, vod, start):
-    """Slew rate (V/s) and the time constant of the linear tail of a step that starts at the given time."""
+    """Slew rate (V/s) and time constant of the model's settling equation for a step that starts at the given time.
+
+    tau comes from the linear tail of the step. The slew rate is then chosen so that the equation
+    reaches half the step when the waveform does.
+    """
     time, vod = np.asarray(time, float), np.asarray(vod, float)
     if time.size < 10 or time.shape != vod.shape or not np.all(np.diff(time) >= 0):
         raise MeasurementError("step waveform is short or out of order")
@@ -193,9 +216,7 @@ def step_fit(time, vod, start):
     height = final - initial
     if abs(height) < 10 * LSB_V:
         raise MeasurementError(f"step of {height * 1e3:.2f} mV is too small to fit")
-    t, v = time[after], vod[after]
-    slope = np.diff(v) / np.diff(t)
-    slew_rate = np.max(slope * np.sign(height))
+    t, v = time[after] - start, vod[after]
     error = np.abs(final - v) / abs(height)
     last_high = np.flatnonzero(error > TAIL_HIGH)
     if last_high.size == 0:
@@ -207,7 +228,19 @@ def step_fit(time, vod, start):
     slope_log, _ = np.polyfit(t[tail], np.log(error[tail]), 1)
     if slope_log >= 0:
         raise MeasurementError("the step's tail does not decay")
-    return slew_rate, -1 / slope_log
+    tau = -1 / slope_log
+
+    half = crossing(t, 1 - error, 0.5)
+    grid = np.arange(0, 4 * half, min(tau, half) / 400)
+    def half_time(slew_rate):
+        return crossing(grid, model_step(grid, 0.0, 1.0, slew_rate / abs(height), tau), 0.5)
+    low, high = abs(height) / (4 * half), 1e3 * abs(height) / tau
+    if half_time(high) > half:
+        raise MeasurementError(f"the step reaches half way in {half * 1e9:.3g} ns, faster than tau alone allows")
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if half_time(middle) > half else (low, middle)
+    return high, tau
 
 
 def fit(runs):
@@ -235,8 +268,11 @@ def fit(runs):
         tau=tau, slew_rate=slew_rate, vsum=vsum_mid)
 
 
-# the 17 codes of the comparison: every binary bit and the nibble order on their own
+# The specification's 17 codes show every value of each nibble, but bits i and i + 4 move
+# together in them, so the codes of single bits follow in the same run.
 CODES = tuple(range(0, 256, 17)) + (128,)
+BIT_CODES = (1, 2, 4, 8, 16, 32, 64)
+COMPARED = CODES + BIT_CODES
 CLOCK_PERIOD_S = 250e-9
 RESET_RELEASE_S = 400e-9
 # the first code is set up 100 ns ahead of the CLK rising edge at 1 us, and applied at the falling edge
@@ -262,23 +298,27 @@ def bit_sources(codes, vdd, hold=HOLD_CODE_S, first=FIRST_CODE_S, edge=EDGE_S):
     return lines
 
 
-def clocked_deck(title, includes, dut, codes, vdd, params=()):
-    """A clocked run through the codes, printing Vod at the end of each code's hold and 100 ns before."""
-    end = first_apply = FIRST_CODE_S + APPLY_DELAY_S
+def clocked_deck(title, includes, dut, codes, vdd, params=(), first=FIRST_CODE_S, reads=None):
+    """A clocked run through the codes, printing Vod at the end of each code's hold and 100 ns before.
+
+    The reads may be given as times instead, for a run that probes the timing.
+    """
+    first_apply = FIRST_CODE_S + APPLY_DELAY_S
+    if reads is None:
+        reads = [first_apply + (index + 1) * HOLD_CODE_S - READ_BEFORE_S for index in range(len(codes))]
     lines = [f"* {title}", *includes, f".param vdd={vdd}", *params,
              f".include {ROOT / 'benches' / 'trims.inc'}",
              "vdd VDD 0 {vdd}", "vref vref_s 0 0.6", "rref vref_s VREF 10k",
              f"vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_PERIOD_S:g} 0.2n 0.2n {CLOCK_PERIOD_S / 2 - 0.2e-9:g} {CLOCK_PERIOD_S:g})",
              "rclk clk_s CLK 1k",
              f"vrst rst_s 0 pwl(0 0 {RESET_RELEASE_S:g} 0 {RESET_RELEASE_S + EDGE_S:g} {{vdd}})", "rrst rst_s RST_N 1k",
-             *bit_sources(codes, vdd), dut, "cloadp OUTP 0 2p", "cloadn OUTN 0 2p",
+             *bit_sources(codes, vdd, first=first), dut, "cloadp OUTP 0 2p", "cloadn OUTN 0 2p",
              ".control", "set num_threads=1", "save v(OUTP) v(OUTN)"]
-    end = first_apply + len(codes) * HOLD_CODE_S
+    end = max(first_apply + len(codes) * HOLD_CODE_S, max(reads) + READ_BEFORE_S)
     lines += [f"tran 0.2n {end + 10e-9:g} 0 1n", "let vod = v(outp) - v(outn)"]
-    for index in range(len(codes)):
-        read = first_apply + (index + 1) * HOLD_CODE_S
-        lines += [f"meas tran vod_{index} find vod at={read - READ_BEFORE_S:g}",
-                  f"meas tran early_{index} find vod at={read - EARLY_BEFORE_S:g}"]
+    for index, read in enumerate(reads):
+        lines += [f"meas tran vod_{index} find vod at={read:g}",
+                  f"meas tran early_{index} find vod at={read - EARLY_BEFORE_S + READ_BEFORE_S:g}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -298,7 +338,7 @@ def clocked_wanted(codes):
     return [f"{kind}_{index}" for index in range(len(codes)) for kind in ("vod", "early")]
 
 
-def transistor_codes(header, netlist, folder, vdd, codes=CODES):
+def transistor_codes(header, netlist, folder, vdd, codes=COMPARED):
     """komtrim in transistors clocked through the codes."""
     dut = ("xdut VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
            "OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OUTP OUTN komtrim")
@@ -308,7 +348,7 @@ def transistor_codes(header, netlist, folder, vdd, codes=CODES):
     return read_clocked(values, codes, "transistors")
 
 
-def model_codes(parameters, folder, vdd, temp=27, codes=CODES):
+def model_codes(parameters, folder, vdd, temp=27, codes=COMPARED):
     """The Verilog-A model clocked through the codes, with the same sources."""
     dut = ("ndut VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
            "OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OUTP OUTN komtrim_va")

@@ -1,5 +1,6 @@
 """Model bench: block runs give the Verilog-A model's parameters at the run's corner, then the model
-and komtrim in transistors are clocked through the same codes and compared.
+and komtrim in transistors are clocked through the same codes and compared, at the specification's
+17 codes and at the codes of single bits.
 
 Usage: python3 -m komtrim.modelbench [--fit]
 
@@ -62,9 +63,11 @@ def main(argv):
         if not fit_only:
             transistors = model.transistor_codes(header, netlist, folder, vdd)
             behavioural = model.model_codes(parameters, folder, vdd, temp)
-            error_lsb, worst_code = largest_difference(model.CODES, transistors, behavioural)
+            count = len(model.CODES)
+            error_lsb, worst_code = largest_difference(model.CODES, transistors[:count], behavioural[:count])
+            bits_lsb, worst_bit_code = largest_difference(model.BIT_CODES, transistors[count:], behavioural[count:])
             rows = ["code,transistors_v,model_v"]
-            rows += [f"{code},{a:.7f},{b:.7f}" for code, a, b in zip(model.CODES, transistors, behavioural)]
+            rows += [f"{code},{a:.7f},{b:.7f}" for code, a, b in zip(model.COMPARED, transistors, behavioural)]
             (folder / "codes.csv").write_text("\n".join(rows) + "\n")
     except (ngspice.SimulationError, MeasurementError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
@@ -81,6 +84,8 @@ def main(argv):
     if not fit_only:
         print(f"model_err_lsb = {error_lsb:.6g}")
         print(f"model_err_code = {worst_code}")
+        print(f"model_err_bits_lsb = {bits_lsb:.6g}")
+        print(f"model_err_bits_code = {worst_bit_code}")
     return 0
 
 

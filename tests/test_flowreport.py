@@ -49,7 +49,8 @@ def test_a_bad_timing_report_fails(tmp_path, case, words):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("5_2_route_no_count.json", "no violation count"),
+    ("5_2_route_no_count.json", "no count detailedroute__route__drc_errors"),
+    ("5_2_route_no_antenna.json", "no count detailedroute__antenna__violating__nets"),
     ("5_2_route_cut.json", "not JSON"),
 ])
 def test_a_bad_route_report_fails(tmp_path, case, words):
@@ -66,3 +67,8 @@ def test_a_missing_report_fails(tmp_path, missing):
 def test_the_command_exits_non_zero_without_reports(tmp_path, capsys):
     assert flowreport.main(["flowreport", str(tmp_path)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_antenna_violations_count_as_route_violations(tmp_path):
+    values = flowreport.figures(run_folder(tmp_path, route="5_2_route_antenna.json"))
+    assert values["route_violations"] == 3 + 4

@@ -41,6 +41,17 @@ def slewed_step(height, slew_rate, tau, start=1e-6, end=2e-6):
     return time, np.where(time < start, -height / 2, vod)
 
 
+@pytest.mark.parametrize("height, slew_rate, tau", [(1.2, 20e6, 15e-9), (-1.2, 20e6, 15e-9), (1.2, 60e6, 25e-9)])
+def test_step_fit_recovers_the_model_equation(height, slew_rate, tau):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    after = time >= 1e-6
+    vod = np.full_like(time, -height / 2)
+    vod[after] = model.model_step(time[after] - 1e-6, -height / 2, height / 2, slew_rate, tau)
+    fitted_slew, fitted_tau = model.step_fit(time, vod, 1e-6)
+    assert fitted_slew == pytest.approx(slew_rate, rel=0.02)
+    assert fitted_tau == pytest.approx(tau, rel=0.02)
+
+
 @pytest.mark.parametrize("height", [1.2, -1.2])
 def test_step_fit_gives_slew_and_tau_of_either_sign(height):
     time, vod = slewed_step(height, 20e6, 15e-9)
@@ -77,10 +88,14 @@ def test_largest_difference_refuses_missing_and_nan_readings():
         modelbench.largest_difference((0, 17), [0.0, np.nan], [0.0, 0.1])
 
 
-def test_comparison_codes_show_each_binary_bit_and_the_nibble_order():
+def test_comparison_codes_show_every_nibble_value_and_separate_every_pair_of_bits():
     assert len(model.CODES) == 17 and model.CODES[-1] == 128
     assert {code & 15 for code in model.CODES} == set(range(16))
     assert {code >> 4 for code in model.CODES} == set(range(16))
+    # a model with two data bits swapped must differ at some code of the run
+    for low in range(8):
+        for high in range(low + 1, 8):
+            assert any(((code >> low) & 1) != ((code >> high) & 1) for code in model.COMPARED), (low, high)
 
 
 def test_bit_sources_change_each_bit_at_its_code_edge():
@@ -161,3 +176,19 @@ def test_model_holds_the_code_0_side_in_reset(tmp_path):
                               (255, 255), 1.8).replace("pwl(0 0 4e-07 0 4.002e-07 {vdd})", "0")
     values = model.ngspice.run(text, tmp_path, "reset", model.clocked_wanted((255, 255)))
     assert values["vod_1"] == pytest.approx(-127.5 * LSB_V, abs=1e-6)
+
+
+def test_model_registers_on_the_rising_edge_and_applies_on_the_falling_edge(tmp_path):
+    # D moves to 255 at 1.05 us, while CLK is high after its rising edge at 1 us: the register
+    # takes it at 1.25 us and the latches pass it at 1.375 us
+    dut = ("ndut VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
+           "OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OUTP OUTN komtrim_va")
+    reads = [1.2e-6, 1.245e-6, 1.37e-6, 1.7e-6]
+    text = model.clocked_deck("timing", [f".control\npre_osdi {model.OSDI}\n.endc", ideal_parameters().model_line()],
+                              dut, (0, 255), 1.8, first=0.55e-6, reads=reads)
+    values = model.ngspice.run(text, tmp_path, "timing", [f"vod_{index}" for index in range(len(reads))])
+    low, high = -127.5 * LSB_V, 127.5 * LSB_V
+    assert values["vod_0"] == pytest.approx(low, abs=1e-4)
+    assert values["vod_1"] == pytest.approx(low, abs=1e-4)
+    assert values["vod_2"] == pytest.approx(low, abs=1e-4)
+    assert values["vod_3"] == pytest.approx(high, abs=1e-4)

@@ -32,6 +32,17 @@ def test_samples_in_order_with_their_extremes(tmp_path):
     assert [row.split("|")[1].strip() for row in rows] == [str(number) for number in range(1, 11)]
     assert "| 2 | -1.200 | -0.500 | 18 | +2 | +0.200 | +0.100 |" in rows
     assert "Trimmed offset -0.200 to +0.200 LSB" in text
+    assert "misses" not in text
+
+
+def test_a_sample_without_figures_stays_as_a_miss(tmp_path):
+    folder = run_folder(tmp_path, {1: (0.3, -0.2, -1), 2: (0.1, 0.1, 0)})
+    (folder / "spec" / "trim" / "tt_sample_2" / "command.log").write_text(
+        "trimbench: offset +20.00 LSB needs OTRIM -40, outside +-31\n")
+    text = trim_record.table(trim_record.samples(folder), "a test run")
+    assert "| 2 | no figures: trimbench: offset +20.00 LSB needs OTRIM -40, outside +-31 |" in text
+    assert "1 of the 2 samples gave no figures and are misses." in text
+    assert "Trimmed offset -0.200 to -0.200 LSB" in text
 
 
 def test_missing_figure_and_gap_fail(tmp_path):
@@ -39,7 +50,7 @@ def test_missing_figure_and_gap_fail(tmp_path):
     with pytest.raises(trim_record.RecordError, match="gaps"):
         trim_record.samples(folder)
     (folder / "spec" / "trim" / "tt_sample_2").mkdir()
-    (folder / "spec" / "trim" / "tt_sample_2" / "command.log").write_text("offset_lsb = 0.1\n")
+    (folder / "spec" / "trim" / "tt_sample_2" / "command.log").write_text("offset_lsb = 0.1\ngtrim = 16\n")
     with pytest.raises(trim_record.RecordError, match="no offset_untrimmed_lsb"):
         trim_record.samples(folder)
     with pytest.raises(trim_record.RecordError, match="no trim samples"):

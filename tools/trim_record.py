@@ -20,11 +20,16 @@ class RecordError(RuntimeError):
 
 
 def read_sample(path):
+    """The sample's figures, or the last line of its log when the bench gave none of them."""
+    lines = Path(path).read_text().splitlines()
     values = {}
-    for line in Path(path).read_text().splitlines():
+    for line in lines:
         if match := VALUE.match(line.strip()):
             values[match[1]] = float(match[2])
     missing = [name for name in FIGURES if name not in values]
+    if len(missing) == len(FIGURES):
+        last = next((line.strip() for line in reversed(lines) if line.strip()), "an empty log")
+        return {"miss": last}
     if missing:
         raise RecordError(f"{path}: no {', '.join(missing)}")
     return values
@@ -53,13 +58,23 @@ def table(rows, run_name):
              "| sample | offset before (LSB) | gain error before (%) | GTRIM | OTRIM | offset after (LSB) | gain error after (%) |",
              "|---|---|---|---|---|---|---|"]
     for number, values in rows:
+        if "miss" in values:
+            lines.append(f"| {number} | no figures: {values['miss'].replace('|', '/')} | | | | | |")
+            continue
         lines.append(f"| {number} | {values['offset_untrimmed_lsb']:+.3f} | {values['gain_error_untrimmed_pct']:+.3f} | "
                      f"{values['gtrim']:.0f} | {values['otrim']:+.0f} | {values['offset_lsb']:+.3f} | "
                      f"{values['gain_error_pct']:+.3f} |")
-    after = [values["offset_lsb"] for _, values in rows]
-    gains = [values["gain_error_pct"] for _, values in rows]
-    lines += ["", f"Trimmed offset {min(after):+.3f} to {max(after):+.3f} LSB, trimmed gain error "
-              f"{min(gains):+.3f} to {max(gains):+.3f} % over the {len(rows)} samples.", ""]
+    done = [values for _, values in rows if "miss" not in values]
+    misses = len(rows) - len(done)
+    lines.append("")
+    if done:
+        after = [values["offset_lsb"] for values in done]
+        gains = [values["gain_error_pct"] for values in done]
+        lines.append(f"Trimmed offset {min(after):+.3f} to {max(after):+.3f} LSB, trimmed gain error "
+                     f"{min(gains):+.3f} to {max(gains):+.3f} % over the {len(done)} samples that gave figures.")
+    if misses:
+        lines.append(f"{misses} of the {len(rows)} samples gave no figures and are misses.")
+    lines.append("")
     return "\n".join(lines)
 
 

@@ -92,9 +92,8 @@ which CI prints.
 | OUTP, OUTN | output | 0.9 V +- 0.3 V each, loaded by 2 pF in the testbenches |
 
 The subcircuits and their ports are listed in the table below. Leaf cells are xschem schematics
-in `xschem/` (see its README). Six are drawn, and v2i and otrim are typed by
-`xschem/gen/regular.py`. The levels above are SPICE
-in `spice/`. The array netlist is written by `spice/gen_array.py`, and the logic netlist by Yosys
+in `xschem/` (see its README). Six are their own sources, edited in xschem, and v2i and otrim
+are typed by `xschem/gen/regular.py`. The levels above are SPICE in `spice/`. The array netlist is written by `spice/gen_array.py`, and the logic netlist by Yosys
 and `tools/logic_spice.py` into `build/logic/`.
 
 | cell | ports |
@@ -126,12 +125,15 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 ## Use
 
 Two commands set up a fresh machine and run everything (the kit in `$PDK_ROOT`, ngspice, xschem,
-Yosys, Magic, Netgen, KLayout and signoff must be on the machine):
+Yosys, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, OpenROAD with its flow in `$FLOW_HOME` and
+signoff must be on the machine). The other commands make the records that are too long for CI:
 
 | command | does |
 |---|---|
 | `make demo` | installs the Python packages, builds the netlists, runs the 256-code transfer and the full-scale step at typical with ngspice, prints the figures against their limits and writes `build/demo/transfer.png` and `build/demo/step.png` |
 | `make test` | installs the Python packages, builds everything, runs the Python tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make model-sweeps` | fits the model at tt (`signoff sim` of model_fit), then runs the trim procedure on it for 1,000 drawn parts and its 256-code transfer for 1,000 mismatch samples, and writes `doc/model_trim.md` and `doc/model_linearity.md` |
+| `make trim-record RUN=... RUN_NAME=...` | writes `doc/trim_transistors.md`, the trim bench's 16 mismatch samples at tt from a sign-off run's folder |
 | `make datasheet-plots` | writes `doc/datasheet_*.png` (transfer with DNL and INL, full-scale step, loop gains, output noise) from the tt runs of dcsweep, step, loop and noise in `DATASHEET_RUNS` (default `build/signoff/komtrim/spec`) |
 
 `.ci/run` calls `make test`.
@@ -152,6 +154,8 @@ Yosys, Magic, Netgen, KLayout and signoff must be on the machine):
 | core_loop | `benches/core_loop.sp` | komtrim_tia alone, array and offset trim as its summing-node load | pm_dm_deg, pm_cm_deg |
 | logic | `komtrim/logicbench.py` | komtrim_logic as RTL and as its cell netlist in Icarus, with a model of the 19 latches and the ideal transfer (see Logic) | failures, unknowns |
 | flow | `flow/run.sh` | komtrim_logic through the stock OpenROAD flow, slow and fast corners, 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
+| model | `komtrim/modelbench.py` | block runs fit the Verilog-A model, then the model and komtrim in transistors are clocked at 4 MHz through codes 0, 17, ..., 255 and 128, each held for two clocks | model_err_lsb, the fitted parameters, model_span_v |
+| model_fit | `komtrim/modelbench.py --fit` | the block runs and the fit alone, and the model's static figures | model_span_v, model_offset_lsb, model_gain_error_pct, the fitted parameters |
 | noise | `benches/noise.sp` | komtrim_analog at code 128, CLK low, `.noise` of V(OUTP, OUTN) from 10 Hz to 1 GHz | noise_10k_nv, noise_uv, noise_lsb, noise_resistors_uv |
 
 Waveform figures are computed by `komtrim/post.py` and `komtrim/measure.py`, which have their
@@ -166,14 +170,25 @@ every corner), sum_excursion (summing-node excursion at most 100 mV), gain_error
 gain at slow transistors with low resistors), highstart (recovery from both outputs at VDD within
 10 us), power_up_code (Vod below -0.55 V after power-up with CLK high and RST_N low), highop (the
 operating point solved from both outputs at 1.4 V has Voc within 0.9 V +- 25 mV) and
-vocm_mismatch_low and vocm_mismatch_high (Voc over the 8 mismatch samples at tt), and output_noise
-(differential output noise from 10 Hz to 1 GHz at most 0.1 LSB rms at every corner).
+vocm_mismatch_low and vocm_mismatch_high (Voc over the 8 mismatch samples at tt), output_noise
+(differential output noise from 10 Hz to 1 GHz at most 0.1 LSB rms at every corner) and model_span
+(the span of the model fitted at each corner, within the limits of function_span).
 
 glitch_mv is the largest move of Vod against the direction of a full-scale step after the
 applying CLK edge, the worse of the two steps (doc/notes/step_glitch.md). The noise figures come
 from a `.noise` analysis at the static operating point with the latches transparent. ngspice has
 no periodic noise analysis and its devices make no noise in a transient, so they estimate the noise
 of the clocked DAC (doc/notes/noise_bench.md).
+
+## Model
+
+`model/komtrim.va` is a Verilog-A model of the whole macro with komtrim's pins, compiled by
+OpenVAF into `build/model/komtrim.osdi` by `make model`. The register and the switch-driver latches
+are nodes that follow their inputs through conductances that CLK opens, and the analog part is
+the weighted unit currents, the reference and both trims, a cubic transresistance and a
+first-order settling with a slew limit. Its parameters come from block runs that the model and
+model_fit benches make at the run's corner (`komtrim/model.py`, `benches/model/`), never from a
+committed table. doc/datasheet.md lists the equations and the fitted values.
 
 ## Logic
 
@@ -199,6 +214,8 @@ of the schematic. doc/notes/tia_layout.md gives its placement and sign-off figur
 
 ## Documents
 
+- `doc/datasheet.md`: the reference manual of the macro, with its electrical table.
+- `doc/trim_transistors.md`, `doc/model_trim.md`, `doc/model_linearity.md`: the trim over mismatch on transistors, and the sweeps on the model.
 - `doc/design_review.rst`: the findings of the design review, with their fixes and the runs that cover them.
 - `doc/datasheet_*.png`: the datasheet's plots, written by `tools/datasheet_plots.py` from a typical-corner run.
 - `doc/notes/`: design failures met on the way, each with its cause and fix.

@@ -4,14 +4,17 @@ Every leaf cell of the macro is an xschem schematic in this folder, drawn with t
 
 | schematic | source |
 |---|---|
-| `komtrim_opamp.sch` | drawn, edited in xschem |
-| `komtrim_vcmref.sch` | drawn, edited in xschem |
-| `komtrim_bias.sch` | drawn, edited in xschem |
-| `komtrim_csc.sch` | drawn, edited in xschem |
-| `komtrim_swdrv.sch` | drawn, edited in xschem |
-| `komtrim_tia.sch` | drawn, edited in xschem, and compared with the layout by LVS |
+| `komtrim_opamp.sch` | its own source, edited in xschem |
+| `komtrim_vcmref.sch` | its own source, edited in xschem |
+| `komtrim_bias.sch` | its own source, edited in xschem |
+| `komtrim_csc.sch` | its own source, edited in xschem |
+| `komtrim_swdrv.sch` | its own source, edited in xschem |
+| `komtrim_tia.sch` | its own source, edited in xschem, and compared with the layout by LVS |
 | `komtrim_v2i.sch` | typed by `gen/regular.py` |
 | `komtrim_otrim.sch` | typed by `gen/regular.py` |
+
+The six sources were laid out once from the device lists of the scripts that typed them before,
+with every coordinate chosen for its sheet, and no script keeps them now.
 
 ## Drawing conventions
 
