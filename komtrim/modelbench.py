@@ -7,9 +7,7 @@ Usage: python3 -m komtrim.modelbench [--fit]
 With --fit only the block runs, the fit and the model's own static figures are made.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -47,10 +45,7 @@ def main(argv):
         print("usage: python3 -m komtrim.modelbench [--fit]", file=sys.stderr)
         return 2
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, temp, vdd = ngspice.signoff_environment()
     except (KeyError, OSError, ValueError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 2

@@ -1,6 +1,7 @@
 """Batch ngspice runs and the 'name = value' lines that they print."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -43,3 +44,10 @@ def run(deck, folder, name, wanted, minutes=20):
     if bad:
         raise SimulationError(f"{path}: {', '.join(bad)} not finite in {log}")
     return {key: values[key] for key in wanted}
+
+
+def signoff_environment():
+    """Header text, netlist path, run folder, temperature and supply that signoff gives a command bench."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return (header, os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+            float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))

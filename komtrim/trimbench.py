@@ -5,7 +5,6 @@ and $SIGNOFF_NETLIST (the leaf cells), trims at 27 C and 1.8 V, then measures at
 own supply and temperature, and prints the trim figures.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -78,10 +77,7 @@ class AnalogTarget:
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, temp, vdd = ngspice.signoff_environment()
     except (KeyError, OSError, ValueError) as error:
         print(f"trimbench: {error}", file=sys.stderr)
         return 2
