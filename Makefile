@@ -128,3 +128,11 @@ RUN_NAME ?= the sign-off run in $(RUN)
 .PHONY: trim-record
 trim-record:
 	$(PYTHON) tools/trim_record.py $(RUN) doc/trim_transistors.md "$(RUN_NAME)"
+
+# the results tables of the README and the datasheet, from the sign-off folders of a run
+SIGNOFF_BUILD ?= build/signoff
+
+.PHONY: results-tables
+results-tables:
+	$(PYTHON) tools/results_table.py $(SIGNOFF_BUILD) README.md "## Results"
+	$(PYTHON) tools/results_table.py $(SIGNOFF_BUILD) doc/datasheet.md "## Electrical characteristics"
