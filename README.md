@@ -25,57 +25,66 @@ set by the production trim procedure in `komtrim/trim.py`.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` at commit 5691f6e (35.5 minutes on 8
-cores): one whole `signoff run signoff/komtrim.toml`, with the tia drawn and extracted (Magic, C
-only) and every other leaf cell as its schematic with estimated wire loads, and one whole
-`signoff run signoff/komtrim_tia.toml` for the core's own rows, which reported SIGNOFF PASS. The
-tt column is the typical corner (27 C, 1.8 V), the worst over its trims, samples, ramps or supply
-and temperature points where a row has them. The worst column is the worst over every corner of
-the row, with where it fell.
+The figures below come from the clean-clone `.ci/run` at commit 2570a6b (37.4 minutes on 8
+cores, rc 0): one whole `signoff run signoff/komtrim.toml`, with the tia drawn and extracted
+(Magic, C only) and every other leaf cell as its schematic with estimated wire loads, which ended
+SIGNOFF OPEN with only the pending start-up row failing, and one whole `signoff run
+signoff/komtrim_tia.toml` for the core's own rows, which ended SIGNOFF PASS. The tt column is the
+worst at the typical corner (27 C, 1.8 V) over the trims, samples, ramps or supply and temperature
+points that the row runs there. The worst column is the worst over every corner of the row, with
+where it fell. `make results-tables` writes this table and the datasheet's from a run's reports
+(`tools/results_table.py`).
 
-| row | figure | limit | tt | worst | status |
-|---|---|---|---|---|---|
-| function_tt | span, code 0 to 255 | 1.1714 to 1.2192 V | 1.19088 V | | met |
-| function_span | span | 1.1594 to 1.2312 V | 1.19088 V | 1.18818 V (ss_hot_rlow) | met |
-| dnl | abs DNL | 0.5 LSB | 0.0002 LSB | 0.0006 LSB (ss_hot_rlow) | met |
-| inl | abs INL | 1 LSB | 0.0045 LSB | 0.0127 LSB (ss_hot_rlow) | met |
-| dnl_mismatch | abs DNL, 8 samples at tt | 0.5 LSB | 0.110 LSB | | met |
-| inl_mismatch | abs INL, 8 samples at tt | 1 LSB | 0.163 LSB | | met |
-| vocm_low | lowest Voc, 9 trim combinations | 0.875 V | 0.8983 V | 0.8978 V (ss_hot, GTRIM 0, OTRIM -31) | met |
-| vocm_high | highest Voc, 9 trim combinations | 0.925 V | 0.8985 V | 0.8987 V (ff_cold, GTRIM 31, OTRIM -31) | met |
-| settle | full-scale settling to 0.5 LSB | 250 ns | 152.6 ns | 204.3 ns (ss_hot) | met |
-| settle_fast | settling at tt, stretch | 120 ns | 152.6 ns | | missed (stretch) |
-| pm_dm | differential phase margin | 55 deg | 89.6 deg | 86.6 deg (ss_hot_rlow, GTRIM 0, OTRIM -31) | met |
-| pm_cm | common-mode phase margin | 55 deg | 71.9 deg | 57.6 deg (ss_cold, GTRIM 0, OTRIM 0) | met |
-| ugf_ratio | CM over DM unity gain, stretch | 1 | 0.083 | 0.071 (ff_cold) | missed (stretch) |
-| pm_v2i | reference loops | 55 deg | 77.5 deg | 69.6 deg (ss_cold) | met |
-| startup | start-up after 90 % VDD | 10 us | 3.66 us | 10.04 us (ss_cold, 1 ms ramp) | pending |
-| offset_trimmed | offset after trim, 16 samples at tt | +-0.5 LSB | -0.246 to +0.229 LSB | | met |
-| offset_untrimmed | offset before trim, stretch | reported | -1.58 to +0.73 LSB | | reported |
-| gain_error | trimmed gain error, 1.62 and 1.98 V, -40 and 125 C | +-1 % | -0.34 % | -0.49 % (ff_cold, 125 C, 1.62 V) | met |
-| idd | supply current, code 255 | 1.5 mA | 0.825 mA | | met |
-| model_agreement | model against transistors | 0.25 LSB | no model yet | | pending |
-| logic_bench, logic_reset | logic bench and reset test | 0 | not in that run (see Logic) | | built after the run |
-| flow_setup, flow_hold, flow_route | OpenROAD flow | 0 | not in that run (see Logic) | | built after the run |
-| latch_hold (own) | early_mv | 2.34 mV | 0.0071 mV | 0.0075 mV (ss_hot) | met |
-| sum_excursion (own) | summing-node excursion | 100 mV | 83.9 mV | 98.6 mV (ss_hot_rlow) | met |
-| vocm_mismatch_low (own) | lowest Voc, 8 samples at tt | 0.875 V | 0.8923 V | | met |
-| vocm_mismatch_high (own) | highest Voc, 8 samples at tt | 0.925 V | 0.9054 V | | met |
-| gain_error_rlow (own) | trimmed gain error, ss_hot_rlow | +-1 % | | 0.111 % (-40 C, 1.98 V) | met |
-| highstart (own) | recovery from both outputs at VDD | 10 us | 1.66 us | 2.28 us (ss_hot) | met |
-| power_up_code (own) | Vod after power-up, CLK high | -0.55 V | -0.5954 V | -0.5941 V (ss_hot_rlow) | met |
-| highop (own) | Voc solved from both outputs at 1.4 V | 0.875 to 0.925 V | 0.8984 V | 0.8979 V (ss_hot) | met |
-| core_pm_dm | core alone, extracted | 55 deg | 91.0 deg | 86.6 deg (ss_cold) | met |
-| core_pm_cm | core alone, extracted | 55 deg | 71.7 deg | 56.3 deg (ss_cold) | met |
+| row | about | limit | tt | worst, where | view | status |
+|---|---|---|---|---|---|---|
+| function_tt | Untrimmed span, code 0 to 255, typical | 1.1714 to 1.2192 V | 1.19088 V | 1.19088 V (tt) | transistors, extracted core | met |
+| function_span | Untrimmed span within the gain trim's reach | 1.1594 to 1.2312 V | 1.19088 V | 1.18818 V (ss_hot_rlow) | transistors, extracted core | met |
+| dnl | abs DNL, every code | at most 0.5 LSB | 1.97e-04 LSB | 6.02e-04 LSB (ss_hot_rlow) | transistors, extracted core | met |
+| inl | abs INL, every code | at most 1 LSB | 0.00452097 LSB | 0.0127471 LSB (ss_hot_rlow) | transistors, extracted core | met |
+| dnl_mismatch | abs DNL over the mismatch run | at most 0.5 LSB | 0.109904 LSB | 0.109904 LSB (tt sample 5) | transistors, extracted core | met |
+| inl_mismatch | abs INL over the mismatch run | at most 1 LSB | 0.162711 LSB | 0.162711 LSB (tt sample 6) | transistors, extracted core | met |
+| vocm_low | Lowest output common mode over all codes and trim extremes | at least 0.875 V | 0.898345 V | 0.8978 V (ss_hot gtrim=0 otrim=-31) | transistors, extracted core | met |
+| vocm_high | Highest output common mode over all codes and trim extremes | at most 0.925 V | 0.898507 V | 0.898739 V (ff_cold gtrim=31 otrim=-31) | transistors, extracted core | met |
+| settle | Full-scale step settling to 0.5 LSB, 2 pF per output | at most 250 ns | 152.587 ns | 204.346 ns (ss_hot) | transistors, extracted core | met |
+| settle_fast | Full-scale step settling, typical | at most 120 ns | 152.587 ns | 152.587 ns (tt) | transistors, extracted core | missed (stretch) |
+| pm_dm | Differential loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 89.5692 deg | 86.5632 deg (ss_hot_rlow gtrim=0 otrim=-31) | transistors, extracted core | met |
+| pm_cm | Common-mode loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 71.9368 deg | 57.6179 deg (ss_cold gtrim=0 otrim=0) | transistors, extracted core | met |
+| ugf_ratio | Common-mode over differential loop unity-gain frequency | at least 1 | 0.0825966 | 0.0711016 (ff_cold) | transistors, extracted core | missed (stretch) |
+| pm_v2i | Phase margin of each reference op-amp loop | at least 55 deg | 77.5473 deg | 69.551 deg (ss_cold) | transistors, extracted core | met |
+| startup | Start-up of the analog part after VDD reaches 90 %, 1 us and 1 ms ramps | at most 10 us | 3.66155 us | 10.0439 us (ss_cold ramp_us=1000) | transistors, extracted core | missed, pending |
+| offset_trimmed | Mid-code offset after trim over the mismatch run | -0.5 to 0.5 LSB | -0.246269 LSB | -0.246269 LSB (tt sample 15) | transistors, extracted core | met |
+| offset_untrimmed | Mid-code offset before trim over the mismatch run | reported | -1.58341 LSB | -1.58341 LSB (tt sample 14) | transistors, extracted core | measured (stretch) |
+| gain_error | Gain error after trim at 27 C and 1.8 V, across supply and temperature | -1 to 1 % | -0.336238 % | -0.489512 % (ff_cold temp=125 vdd=1.62) | transistors, extracted core | met |
+| idd | Supply current at full-scale code | at most 1.5 mA | 0.82511 mA | 0.82511 mA (tt) | transistors, extracted core | met |
+| model_agreement | Verilog-A model against transistors, static output at 17 codes | at most 0.25 LSB | 0.00164267 LSB | 0.003712 LSB (ss_hot) | model and transistors | met |
+| logic_bench | Self-checking logic bench, failed checks | at most 0 | 0 | 0 (tt) | RTL and cell netlist | met |
+| logic_reset | Unknown outputs after reset | at most 0 | 0 | 0 (tt) | RTL and cell netlist | met |
+| flow_setup | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 47.3075 ns | 47.3075 ns (tt) | OpenROAD flow | met |
+| flow_hold | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.2053 ns | 0.2053 ns (tt) | OpenROAD flow | met |
+| flow_route | Violations after detailed routing | at most 0 | 0 | 0 (tt) | OpenROAD flow | met |
+| latch_hold | Largest move of a settled Vod between the CLK edge that registers a code and the edge that applies it | at most 2.34375 mV | 0.00709009 mV | 0.00752777 mV (ss_hot) | transistors, extracted core | met |
+| sum_excursion | Summing-node excursion during a full-scale step | at most 100 mV | 83.877 mV | 98.5701 mV (ss_hot_rlow) | transistors, extracted core | met |
+| vocm_mismatch_low | Lowest output common mode over the 256-code sweep, each mismatch sample | at least 0.875 V | 0.89234 V | 0.89234 V (tt sample 3) | transistors, extracted core | met |
+| vocm_mismatch_high | Highest output common mode over the 256-code sweep, each mismatch sample | at most 0.925 V | 0.905364 V | 0.905364 V (tt sample 6) | transistors, extracted core | met |
+| gain_error_rlow | Gain error after trim at 27 C and 1.8 V, slow transistors with low resistors, across supply and temperature | -1 to 1 % |  | 0.111209 % (ss_hot_rlow temp=-40 vdd=1.98) | transistors, extracted core | met |
+| highstart | Recovery of the analog part from both outputs at VDD, code 128 | at most 10 us | 1.66155 us | 2.27886 us (ss_hot) | transistors, extracted core | met |
+| power_up_code | Vod after power-up with CLK held high and RST_N low during the ramp | at most -0.55 V | -0.59544 V | -0.594092 V (ss_hot_rlow ramp_us=1) | transistors, extracted core | met |
+| highop | Output common mode of the operating point of the analog part at code 128, solved from both outputs nodeset to 1.4 V | 0.875 to 0.925 V | 0.898427 V | 0.897897 V (ss_hot) | transistors, extracted core | met |
+| model_agreement_bits | Verilog-A model against transistors, static output at the codes of single bits (1, 2, 4, ..., 64) | at most 0.25 LSB | 0.00405333 LSB | 0.005184 LSB (ss_hot) | model and transistors | met |
+| model_span | Span of the Verilog-A model with the parameters that the block runs at the corner give | 1.1594 to 1.2312 V | 1.19089 V | 1.18821 V (ss_hot_rlow) | model, from block runs | met |
+| output_noise | Differential output noise at code 128, 10 Hz to 1 GHz, from .noise at the static operating point with CLK low | at most 0.1 LSB | 0.0661335 LSB | 0.0710304 LSB (ss_hot) | transistors, extracted core, .noise estimate | met |
+| core_pm_dm | Phase margin of the differential loop of the core alone, extracted | at least 55 deg | 91.0468 deg | 86.6074 deg (ss_cold) | extracted core alone | met |
+| core_pm_cm | Phase margin of the common-mode loop of the core alone, extracted | at least 55 deg | 71.7476 deg | 56.2858 deg (ss_cold) | extracted core alone | met |
 
 The drawn core has no DRC error in the kit's KLayout deck or Magic's rules, and its LVS matches
-(50 devices, 10 ports, 51,324 um2, 2,786 fF of extracted wiring). The margins that are thin are
-pm_cm at ss_cold (2.6 deg), core_pm_cm at ss_cold (1.3 deg) and sum_excursion at ss_hot_rlow
-(1.4 mV). Start-up at ss_cold with the 1 ms ramp misses its 10 us by 0.04 us after three recorded
-attempts (doc/notes/startup_ss_cold.md). The loop benches reach their operating point through a
-pseudo-transient first (doc/notes/loop_bench_time.md), which signoff notes for loop and
-core_loop. The whole list of rows not met yet, and of parts not built yet, is `signoff/pending`,
-which CI prints.
+(50 devices, 10 ports, 51,324 um2, 2,786 fF of extracted wiring). The four planted faults (the
+vcmref tap, the reference gate of the layout, the binary bits reversed and the array's unit source
+one micron short) were each caught in that run. The margins that are thin are pm_cm at ss_cold
+(2.6 deg), core_pm_cm at ss_cold (1.3 deg) and sum_excursion at ss_hot_rlow (1.4 mV). Start-up
+at ss_cold with the 1 ms ramp misses its 10 us by 0.04 us after three recorded attempts
+(doc/notes/startup_ss_cold.md). The loop and noise benches reach their operating point through a
+pseudo-transient first (doc/notes/loop_bench_time.md), which signoff notes. The whole list of
+rows not met yet is `signoff/pending`, which CI prints. doc/datasheet.md is the reference manual.
 
 ## Ports
 
