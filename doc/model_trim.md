@@ -1,6 +1,6 @@
 # Trim procedure on the model
 
-Written by `python3 -m komtrim.modelsweep` (`make model-sweeps`) at commit 6b41cb4, from the model parameters in build/model/fit/spec/model_fit/tt/model_parameters.spice.
+Written by `python3 -m komtrim.modelsweep` (`make model-sweeps`) at commit ee4852c, from the model parameters in build/model/fit/spec/model_fit/tt/model_parameters.spice.
 
 The production trim procedure (komtrim.trim) was run on the Verilog-A model at tt, 27 C and 1.8 V for 1000 cases. Each case sets the model's gain error to a value drawn uniformly within +-3.5 % through its parameter iunit, and adds an offset drawn uniformly within +-14 LSB to its own through vos (seed 20261225). The limits are the specification's trimmed offset (+-0.5 LSB) and gain error (+-1 %).
 
