@@ -13,7 +13,7 @@ import numpy as np
 
 from . import ngspice
 from .measure import LSB_V, MeasurementError
-from .post import read_table, column
+from .post import SWEEP_STEP, SWEEP_STILL_V, read_table, column
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -23,11 +23,10 @@ UNITS = 255
 VREF_V = 0.6
 VCM_RATIO = 1.5
 VSUM_START_V = 0.6
-# the tia's static curve: differential sink current at these fractions of full scale
+# the tia's static curve: differential sink current at these fractions of full scale, each held as
+# long as a code of the dc sweep's staircase
 LEVELS = np.linspace(-1, 1, 9)
-HOLD_S = 3e-6
 EDGE_S = 200e-12
-STILL_V = 0.01 * LSB_V
 # the tia's full-scale step: the array's currents turn in about a nanosecond
 STEP_AT_S = 1e-6
 STEP_EDGE_S = 1e-9
@@ -54,11 +53,10 @@ class Parameters:
     voc_error: float
     tau: float
     slew_rate: float
-    vsum: float
 
     def model_line(self, name="komtrim_va", **changes):
         """A .model card of the OSDI model with these parameters, and any changed or added ones."""
-        values = {field.name: getattr(self, field.name) for field in dataclasses.fields(self) if field.name != "vsum"}
+        values = dataclasses.asdict(self)
         weight = values.pop("wt")
         values.update({f"wt{index}": weight for index in range(15)})
         values.update(changes)
@@ -82,11 +80,11 @@ class Parameters:
         values["wt"] = values.pop("wt0", None)
         for index in range(1, 15):
             values.pop(f"wt{index}", None)
-        names = {field.name for field in dataclasses.fields(cls)} - {"vsum"}
+        names = {field.name for field in dataclasses.fields(cls)}
         missing = sorted(name for name in names if values.get(name) is None)
         if missing:
             raise MeasurementError(f"{path}: no {', '.join(missing)}")
-        return cls(vsum=float("nan"), **{name: values[name] for name in names})
+        return cls(**{name: values[name] for name in names})
 
     @property
     def lsb_v(self):
@@ -129,18 +127,18 @@ class BlockRuns:
         full = UNITS * iunit
         corners = []
         for index, level in enumerate(LEVELS):
-            start = index * HOLD_S
+            start = index * SWEEP_STEP
             corners += [f"{start + EDGE_S if index else 0:g} {level * full / 2:.6g}",
-                        f"{start + HOLD_S:g} {level * full / 2:.6g}"]
+                        f"{start + SWEEP_STEP:g} {level * full / 2:.6g}"]
         control = [f"idiff sump sumn pwl({' '.join(corners)})",
                    ".option method=gear maxord=1 trtol=1e9",
-                   ".control", "set num_threads=1", f"tran 1u {len(LEVELS) * HOLD_S + 1e-6:g} 0 1u",
+                   ".control", "set num_threads=1", f"tran 1u {len(LEVELS) * SWEEP_STEP + 1e-6:g} 0 1u",
                    "let vod = v(outp) - v(outn)", "let voc = (v(outp) + v(outn))/2"]
         wanted = []
         for index in range(len(LEVELS)):
-            end = (index + 1) * HOLD_S
+            end = (index + 1) * SWEEP_STEP
             control += [f"meas tran vod_{index} find vod at={end:g}",
-                        f"meas tran early_{index} find vod at={end - HOLD_S / 3:g}",
+                        f"meas tran early_{index} find vod at={end - SWEEP_STEP / 3:g}",
                         f"meas tran voc_{index} find voc at={end:g}",
                         f"meas tran vsum_{index} find v(sump) at={end:g}"]
             wanted += [f"{kind}_{index}" for kind in ("vod", "early", "voc", "vsum")]
@@ -148,12 +146,9 @@ class BlockRuns:
         params = [f".param icm={full / 2:.6g}"]
         text = self._deck("model block run: tia static transfer", "tia.inc", params, control)
         values = ngspice.run(text, self.folder, "tia_static", wanted)
-        for index in range(len(LEVELS)):
-            moved = abs(values[f"vod_{index}"] - values[f"early_{index}"])
-            if moved > STILL_V:
-                raise ngspice.SimulationError(f"tia static level {index}: Vod still moves by {moved / LSB_V:.3g} LSB")
+        vod = settled(values, [f"level {index}" for index in range(len(LEVELS))], SWEEP_STILL_V, "tia static")
         pick = lambda kind: np.array([values[f"{kind}_{index}"] for index in range(len(LEVELS))])
-        return LEVELS * full, pick("vod"), pick("voc"), pick("vsum")
+        return LEVELS * full, vod, pick("voc"), pick("vsum")
 
     def tia_step(self, iunit):
         """Vod against time for a full-scale step of the differential sink current."""
@@ -167,6 +162,17 @@ class BlockRuns:
         ngspice.run(text, self.folder, "tia_step", ["done"])
         table = read_table(self.folder / "tia_step.txt")
         return table[next(iter(table))], column(table, "vod")
+
+
+def settled(values, labels, bound, name):
+    """The readings vod_<index>, refusing one that moved by more than bound since early_<index>."""
+    readings = []
+    for index, label in enumerate(labels):
+        moved = abs(values[f"vod_{index}"] - values[f"early_{index}"])
+        if moved > bound:
+            raise ngspice.SimulationError(f"{name}: Vod at {label} still moves by {moved / LSB_V:.3g} LSB")
+        readings.append(values[f"vod_{index}"])
+    return np.array(readings)
 
 
 def static_fit(current, vod):
@@ -265,7 +271,7 @@ def fit(runs):
         otrim_step=reference["itrim_g16"] / (31 * iunit),
         r1=r1, r2=r2, r3=r3, vos=vos,
         voc_error=float(np.mean(voc)) - VCM_RATIO * VREF_V,
-        tau=tau, slew_rate=slew_rate, vsum=vsum_mid)
+        tau=tau, slew_rate=slew_rate)
 
 
 # The specification's 17 codes show every value of each nibble, but bits i and i + 4 move
@@ -282,6 +288,8 @@ HOLD_CODE_S = 500e-9
 READ_BEFORE_S = 5e-9
 EARLY_BEFORE_S = 105e-9
 COMPARE_STILL_V = 0.02 * LSB_V
+PINS = ("VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
+        "OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0")
 
 
 def bit_sources(codes, vdd, hold=HOLD_CODE_S, first=FIRST_CODE_S, edge=EDGE_S):
@@ -298,7 +306,7 @@ def bit_sources(codes, vdd, hold=HOLD_CODE_S, first=FIRST_CODE_S, edge=EDGE_S):
     return lines
 
 
-def clocked_deck(title, includes, dut, codes, vdd, params=(), first=FIRST_CODE_S, reads=None):
+def clocked_deck(title, includes, dut, codes, vdd, first=FIRST_CODE_S, reads=None):
     """A clocked run through the codes, printing Vod at the end of each code's hold and 100 ns before.
 
     The reads may be given as times instead, for a run that probes the timing.
@@ -306,7 +314,7 @@ def clocked_deck(title, includes, dut, codes, vdd, params=(), first=FIRST_CODE_S
     first_apply = FIRST_CODE_S + APPLY_DELAY_S
     if reads is None:
         reads = [first_apply + (index + 1) * HOLD_CODE_S - READ_BEFORE_S for index in range(len(codes))]
-    lines = [f"* {title}", *includes, f".param vdd={vdd}", *params,
+    lines = [f"* {title}", *includes, f".param vdd={vdd}",
              f".include {ROOT / 'benches' / 'trims.inc'}",
              "vdd VDD 0 {vdd}", "vref vref_s 0 0.6", "rref vref_s VREF 10k",
              f"vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_PERIOD_S:g} 0.2n 0.2n {CLOCK_PERIOD_S / 2 - 0.2e-9:g} {CLOCK_PERIOD_S:g})",
@@ -325,13 +333,7 @@ def clocked_deck(title, includes, dut, codes, vdd, params=(), first=FIRST_CODE_S
 
 def read_clocked(values, codes, name):
     """Vod at each code of a clocked run, refusing a reading that still moves."""
-    readings = []
-    for index, code in enumerate(codes):
-        moved = abs(values[f"vod_{index}"] - values[f"early_{index}"])
-        if moved > COMPARE_STILL_V:
-            raise ngspice.SimulationError(f"{name}: Vod at code {code} still moves by {moved / LSB_V:.3g} LSB")
-        readings.append(values[f"vod_{index}"])
-    return np.array(readings)
+    return settled(values, [f"code {code}" for code in codes], COMPARE_STILL_V, name)
 
 
 def clocked_wanted(codes):
@@ -340,8 +342,7 @@ def clocked_wanted(codes):
 
 def transistor_codes(header, netlist, folder, vdd, codes=COMPARED):
     """komtrim in transistors clocked through the codes."""
-    dut = ("xdut VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
-           "OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OUTP OUTN komtrim")
+    dut = f"xdut {PINS} OUTP OUTN komtrim"
     includes = [header, f".include {netlist}", f".include {ROOT / 'spice' / 'komtrim.spice'}"]
     text = clocked_deck("komtrim clocked through the comparison codes", includes, dut, codes, vdd)
     values = ngspice.run(text, folder, "codes_transistors", clocked_wanted(codes), minutes=40)
@@ -350,8 +351,7 @@ def transistor_codes(header, netlist, folder, vdd, codes=COMPARED):
 
 def model_codes(parameters, folder, vdd, temp=27, codes=COMPARED):
     """The Verilog-A model clocked through the codes, with the same sources."""
-    dut = ("ndut VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
-           "OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OUTP OUTN komtrim_va")
+    dut = f"ndut {PINS} OUTP OUTN komtrim_va"
     includes = [f".control\npre_osdi {OSDI}\n.endc", parameters.model_line(), f".temp {temp}"]
     text = clocked_deck("komtrim model clocked through the comparison codes", includes, dut, codes, vdd)
     values = ngspice.run(text, folder, "codes_model", clocked_wanted(codes))
@@ -367,8 +367,7 @@ def static_deck(parameters, vdd, temp, codes, gtrim=16, otrim=0, changes=None, t
              f".temp {temp}", f".param vdd={vdd}", f".include {ROOT / 'benches' / 'trims.inc'}",
              f".param gtrim={gtrim} otrim={otrim}",
              "vdd VDD 0 {vdd}", "vref VREF 0 0.6", "vclk CLK 0 0", "vrst RST_N 0 {vdd}", *code_sources,
-             "ndut VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
-             "OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OUTP OUTN komtrim_va",
+             f"ndut {PINS} OUTP OUTN komtrim_va",
              ".control", "set num_threads=1", "set numdgt=9"]
     for code in codes:
         lines += [f"alter vd{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(7, -1, -1)]

@@ -80,8 +80,7 @@ def linearity_deck(parameters, weights, vdd=1.8, temp=27):
     for sample, row in enumerate(weights):
         changes = dict(zip(CELL_NAMES, row))
         lines.append(parameters.model_line(name=f"sample{sample}", **changes))
-        lines.append(f"n{sample} VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
-                     f"OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 p{sample} n{sample} sample{sample}")
+        lines.append(f"n{sample} {model.PINS} p{sample} n{sample} sample{sample}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "dc vcode 0 255 1",
               "wrdata transfer.txt " + " ".join(f"v(p{sample},n{sample})" for sample in range(len(weights))),

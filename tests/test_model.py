@@ -7,7 +7,7 @@ from komtrim.measure import LSB_V, MeasurementError
 
 def parameters(**changes):
     values = dict(iunit=0.5e-6, gain_step=0.0025, wt=16.0, wb3=8.0, wb2=4.0, wb1=2.0, wb0=1.0, otrim_step=1.0,
-                  r1=4687.5, r2=0.0, r3=-2.5e7, vos=1e-4, voc_error=-0.0015, tau=20e-9, slew_rate=40e6, vsum=0.6)
+                  r1=4687.5, r2=0.0, r3=-2.5e7, vos=1e-4, voc_error=-0.0015, tau=20e-9, slew_rate=40e6)
     values.update(changes)
     return model.Parameters(**values)
 
@@ -171,8 +171,7 @@ def test_model_clocked_codes_follow_the_register_and_latches(tmp_path):
 
 def test_model_holds_the_code_0_side_in_reset(tmp_path):
     text = model.clocked_deck("reset", [f".control\npre_osdi {model.OSDI}\n.endc", ideal_parameters().model_line()],
-                              "ndut VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
-                              "OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OUTP OUTN komtrim_va",
+                              f"ndut {model.PINS} OUTP OUTN komtrim_va",
                               (255, 255), 1.8).replace("pwl(0 0 4e-07 0 4.002e-07 {vdd})", "0")
     values = model.ngspice.run(text, tmp_path, "reset", model.clocked_wanted((255, 255)))
     assert values["vod_1"] == pytest.approx(-127.5 * LSB_V, abs=1e-6)
@@ -181,8 +180,7 @@ def test_model_holds_the_code_0_side_in_reset(tmp_path):
 def test_model_registers_on_the_rising_edge_and_applies_on_the_falling_edge(tmp_path):
     # D moves to 255 at 1.05 us, while CLK is high after its rising edge at 1 us: the register
     # takes it at 1.25 us and the latches pass it at 1.375 us
-    dut = ("ndut VDD 0 VREF CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 "
-           "OTRIM5 OTRIM4 OTRIM3 OTRIM2 OTRIM1 OTRIM0 OUTP OUTN komtrim_va")
+    dut = f"ndut {model.PINS} OUTP OUTN komtrim_va"
     reads = [1.2e-6, 1.245e-6, 1.37e-6, 1.7e-6]
     text = model.clocked_deck("timing", [f".control\npre_osdi {model.OSDI}\n.endc", ideal_parameters().model_line()],
                               dut, (0, 255), 1.8, first=0.55e-6, reads=reads)
