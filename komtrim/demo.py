@@ -1,6 +1,8 @@
 """The 256-code transfer and the full-scale step at the typical corner, with plain ngspice.
 
-Prints the figures against the specification's limits and writes build/demo/transfer.png and
+Both benches run at once, one single-threaded ngspice each in its own folder. Every leaf is its
+schematic, the core komtrim_tia included, whereas sign-off simulates the extracted core. Prints
+the figures against the specification's limits and writes build/demo/transfer.png and
 build/demo/step.png.
 """
 
@@ -16,6 +18,7 @@ import numpy as np
 
 from . import post
 from .measure import LSB_V, MeasurementError, transfer
+from .ngspice import FATAL, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["opamp", "v2i", "vcmref", "bias", "csc", "swdrv", "otrim", "tia"]
@@ -23,6 +26,11 @@ INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 LIMIT_FILES = ["signoff/komtrim.limits.toml", "signoff/komtrim.toml"]
 BENCHES = [("dcsweep", "256-code staircase"), ("step", "full-scale steps at 4 MHz")]
+MINUTES = 20
+
+VIEW = "schematic core"
+VIEW_LINE = (f"view: {VIEW}, komtrim_tia from build/xschem/komtrim_tia.spice and every other leaf as its "
+             "schematic (CI signs off the extracted core)")
 
 
 def rows():
@@ -64,18 +72,61 @@ def write_deck(name, folder):
     return deck
 
 
-def simulate(name, folder):
-    """Runs the deck that write_deck left in folder; ngspice's output goes to NAME.log."""
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SystemExit(f"{name}: ngspice exited {done.returncode}, see {folder / (name + '.log')}")
+def start(name, folder):
+    # a table left by an earlier run must not pass for this one
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        try:
+            return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+        except OSError as error:
+            raise SimulationError(f"{name}: ngspice did not start ({error})") from None
 
 
-def run_bench(name, folder):
-    write_deck(name, folder)
-    simulate(name, folder)
+def check(name, folder, code):
+    log = folder / f"{name}.log"
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exited {code}, see {log}")
+    for line in log.read_text(errors="replace").splitlines():
+        if FATAL.search(line):
+            raise SimulationError(f"{name}: '{line.strip()}' in {log}")
+
+
+def simulate(folders, minutes=MINUTES):
+    """Runs the decks that write_deck left in folders, all at once, each logging to NAME.log.
+
+    The first failure kills the runs that are still going.
+    """
+    started = time.monotonic()
+    running = {}
+    try:
+        for name, folder in folders.items():
+            running[name] = start(name, folder)
+        while running:
+            time.sleep(0.2)
+            for name, process in list(running.items()):
+                code = process.poll()
+                if code is None:
+                    if time.monotonic() - started > minutes * 60:
+                        log = folders[name] / f"{name}.log"
+                        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes, see {log}")
+                    continue
+                del running[name]
+                check(name, folders[name], code)
+                print(f"demo: {name} done in {time.monotonic() - started:.0f} s", flush=True)
+    finally:
+        for name, process in running.items():
+            process.kill()
+            process.wait()
+            print(f"demo: {name} stopped", file=sys.stderr)
+
+
+def run_benches(folder):
+    folders = {name: folder / name for name, _ in BENCHES}
+    for name, bench_folder in folders.items():
+        write_deck(name, bench_folder)
+    simulate(folders)
 
 
 def plot_transfer(folder, path):
@@ -99,7 +150,7 @@ def plot_transfer(folder, path):
     lower.set_ylabel("LSB")
     lower.legend(loc="upper right")
     lower.grid(alpha=0.3)
-    figure.suptitle("transfer, schematic, tt 27 C 1.8 V")
+    figure.suptitle(f"transfer, {VIEW}, tt 27 C 1.8 V")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -122,7 +173,7 @@ def plot_step(folder, path):
         axis.set_ylim(-8, 8)
         axis.set_ylabel("Vod error (LSB)")
         axis.grid(alpha=0.3)
-    upper.set_title("full-scale step, schematic, tt 27 C 1.8 V: 0 to 255 (top), 255 to 0")
+    upper.set_title(f"full-scale step, {VIEW}, tt 27 C 1.8 V: 0 to 255 (top), 255 to 0")
     lower.set_xlabel("time from the applying CLK edge (ns)")
     figure.tight_layout()
     figure.savefig(path)
@@ -131,26 +182,26 @@ def plot_step(folder, path):
 
 def main(folder=None):
     folder = Path(folder) if folder else ROOT / "build" / "demo"
+    for name, what in BENCHES:
+        print(f"demo: {name}, {what}, typical corner ...", flush=True)
     figures = {}
     try:
-        for name, what in BENCHES:
-            print(f"demo: {name}, {what}, typical corner ...", flush=True)
-            start = time.monotonic()
-            run_bench(name, folder / name)
+        run_benches(folder)
+        for name, _ in BENCHES:
             figures |= getattr(post, name)(folder / name)
-            print(f"demo: {name} done in {time.monotonic() - start:.0f} s", flush=True)
         plot_transfer(folder / "dcsweep", folder / "transfer.png")
         plot_step(folder / "step", folder / "step.png")
-    except MeasurementError as error:
+    except (SimulationError, MeasurementError) as error:
         print(f"demo: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'row':<16} {'figure':<14} {'value':>10}  {'limit':<20} verdict")
+    print(VIEW_LINE)
+    print(f"{'row':<16} {'figure':<14} {'value':>10}  {'limit':<20} {'view':<15} verdict")
     for name, figure, low, high, unit, stretch in rows():
         value = figures[figure]
         met = (low is None or value >= low) and (high is None or value <= high)
         verdict = "met" if met else ("missed (stretch)" if stretch else "MISSED")
-        print(f"{name:<16} {figure:<14} {value:>10.4g}  {limit_text(low, high, unit):<20} {verdict}")
+        print(f"{name:<16} {figure:<14} {value:>10.4g}  {limit_text(low, high, unit):<20} {VIEW:<15} {verdict}")
     print(f"plots: {folder / 'transfer.png'}, {folder / 'step.png'}")
     return 0
 

@@ -139,7 +139,7 @@ signoff must be on the machine). The other commands make the records that are to
 
 | command | does |
 |---|---|
-| `make demo` | installs the Python packages, builds the netlists, runs the 256-code transfer and the full-scale step at typical with ngspice, prints the figures against their limits and writes `build/demo/transfer.png` and `build/demo/step.png` |
+| `make demo` | installs the Python packages, builds the netlists, runs the 256-code transfer and the full-scale step at typical side by side (two single-threaded ngspice runs, each in its own folder under `build/demo`), prints the figures against their limits and writes `build/demo/transfer.png` and `build/demo/step.png`. It simulates the schematic core (`build/xschem/komtrim_tia.spice`) with every other leaf as its schematic, whereas CI signs off the extracted core, and its table names that view |
 | `make test` | installs the Python packages, builds everything, runs the Python tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make model-sweeps` | fits the model at tt (`signoff sim` of model_fit), then runs the trim procedure on it for 1,000 drawn parts and its 256-code transfer for 1,000 mismatch samples, and writes `doc/model_trim.md` and `doc/model_linearity.md` |
 | `make trim-record RUN=... RUN_NAME=...` | writes `doc/trim_transistors.md`, the trim bench's 16 mismatch samples at tt from a sign-off run's folder |
