@@ -7,3 +7,5 @@ The dc sweep changed the code as a step with no breakpoint. At ff_cold the switc
 The step deck's print step of 0.2 ns was also its largest step, since ngspice takes the print step as the largest step when none is given. The deck now gives its largest step, 1 ns, which still resolves the settling band, with the edges as breakpoints; a step run at tt takes 2 min 44 s. startup and highstart give theirs too (5 ns at least).
 
 `make demo` still expected the 256 points of a .dc sweep and stopped on a fresh clone with 'demo: Vod: expected 256 values, got 1345'. It had no test, so nothing saw the change of deck. The demo now reads the staircase through komtrim.post, prints its progress, and finished in 3 min 43 s at 781305f. Its tests run its two decks in ngspice on a short case (the first six codes and the first full-scale step) and its parsing on waveforms shaped like the staircase.
+
+The demo then ran its two benches one after the other, and `make demo` took 237 s on a fresh clone. They now run at once, each in its own folder and its own single-threaded ngspice, and at 37cb4d2 `make demo` took 1 min 45 s on a fresh clone with a load average of 3 to 4.4 on the 8 cores. The step run sets that time (98 s, against 77 s for the sweep), and installing the packages and `make all` take about 12 s before it. The demo simulates the schematic core, so its settling and summing-node figures come out lower than the extracted core's in the sign-off run (145 ns and 71 mV at tt, against 153 ns and 84 mV), and its table names that view.
