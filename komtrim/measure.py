@@ -77,6 +77,31 @@ def common_mode_range(voc):
     return float(np.min(voc)), float(np.max(voc))
 
 
+def held_value(time, value, at, span):
+    """The value of a waveform at a time, and how far it moved (peak to peak) over the span before it."""
+    time, value = _waveform(time, value)
+    inside = _window(time, at - span, at)
+    return float(np.interp(at, time, value)), float(np.ptp(value[inside]))
+
+
+def supply_shift(low, high):
+    """Lowest and highest Voc over two supplies, and the largest change of Vod between them in LSB.
+
+    low and high map each code to its settled (Vod, Voc) at the lower and at the higher supply.
+    """
+    if not low or sorted(low) != sorted(high):
+        raise MeasurementError(f"codes {sorted(low)} at the lower supply against {sorted(high)} at the higher")
+    voc = _finite("Voc", [pair[1] for pair in (*low.values(), *high.values())])
+    shift = _finite("Vod shift", [high[code][0] - low[code][0] for code in sorted(low)])
+    worst = int(np.argmax(np.abs(shift)))
+    return {
+        "vocm_min_v": float(np.min(voc)),
+        "vocm_max_v": float(np.max(voc)),
+        "vod_shift_lsb": float(abs(shift[worst])) / LSB_V,
+        "vod_shift_code": sorted(low)[worst],
+    }
+
+
 def _window(time, start, stop):
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(f"window {start:.4g} s to {stop:.4g} s lies outside the data ({time[0]:.4g} s to {time[-1]:.4g} s)")

@@ -24,6 +24,12 @@ VOC_BAND_V = 0.010
 # the code staircase of the dc sweep, and how still its last two samples of a code must be
 SWEEP_STEP = 3e-6
 SWEEP_STILL_V = 0.01 * LSB_V
+# low-supply runs: each file with its supply, each code with the end of its hold, and the stillness
+# asked of Vod and Voc over the last microsecond of a hold
+LOWSUPPLY_RUNS = (("lowsupply_142.txt", 1.42), ("lowsupply_162.txt", 1.62))
+LOWSUPPLY_HOLDS = ((128, 12e-6), (0, 17e-6), (255, 22e-6))
+LOWSUPPLY_SPAN = 1e-6
+LOWSUPPLY_STILL_V = 0.01 * LSB_V
 # noise: spot frequency and band, the band reaching 20 times past the 45 MHz loop unity gain
 NOISE_SPOT = 10e3
 NOISE_BAND = (10.0, 1e9)
@@ -140,6 +146,49 @@ def highstart(folder):
     return {"highstart_us": settle * 1e6, "highstart_vod_v": vod, "highstart_voc_v": voc}
 
 
+def _supply_run(folder, name, supply):
+    """Settled (Vod, Voc) of each code of one low-supply run, and the readings that still moved."""
+    table = read_table(folder / name)
+    time = table[next(iter(table))]
+    outp, outn = column(table, "outp"), column(table, "outn")
+    waves = (("Vod", outp - outn), ("Voc", (outp + outn) / 2))
+    settled, moving = {}, []
+    for code, end in LOWSUPPLY_HOLDS:
+        # alterparam sets the supply, so a run left at the corner's vdd is caught here
+        level, moved = measure.held_value(time, column(table, "vdd"), end, LOWSUPPLY_SPAN)
+        if abs(level - supply) > 1e-3 or moved > 1e-3:
+            raise MeasurementError(f"{name}: VDD is {level:.4g} V at {end * 1e6:g} us, not {supply} V")
+        level, moved = measure.held_value(time, column(table, "code"), end, LOWSUPPLY_SPAN)
+        if abs(level - code) > 1e-6 or moved > 1e-6:
+            raise MeasurementError(f"{name}: the code is {level:.6g} at {end * 1e6:g} us, not {code}")
+
+        pair = []
+        for label, wave in waves:
+            value, moved = measure.held_value(time, wave, end, LOWSUPPLY_SPAN)
+            if moved > LOWSUPPLY_STILL_V:
+                moving.append(f"{supply} V code {code} {label} {value:.4g} V by {moved * 1e3:.3g} mV")
+            pair.append(value)
+        settled[code] = tuple(pair)
+    return settled, moving
+
+
+def lowsupply(folder):
+    runs, moving = [], []
+    for name, supply in LOWSUPPLY_RUNS:
+        settled, still_moving = _supply_run(folder, name, supply)
+        runs.append(settled)
+        moving += still_moving
+    if moving:
+        raise MeasurementError(f"still moving in the last {LOWSUPPLY_SPAN * 1e6:g} us of a hold: " + ", ".join(moving))
+    figures = measure.supply_shift(*runs)
+    return {
+        "lowsupply_vocm_min_v": figures["vocm_min_v"],
+        "lowsupply_vocm_max_v": figures["vocm_max_v"],
+        "lowsupply_vod_shift_lsb": figures["vod_shift_lsb"],
+        "lowsupply_vod_shift_code": figures["vod_shift_code"],
+    }
+
+
 def read_totals(path):
     """The 'name = value' lines that ngspice prints from a noise summary plot."""
     path = Path(path)
@@ -180,7 +229,8 @@ def noise(folder):
     }
 
 
-BENCHES = {"dcsweep": dcsweep, "step": step, "startup": startup, "highstart": highstart, "noise": noise}
+BENCHES = {"dcsweep": dcsweep, "step": step, "startup": startup, "highstart": highstart, "noise": noise,
+           "lowsupply": lowsupply}
 
 
 def main(arguments):

@@ -149,3 +149,23 @@ def test_crossings_direction():
     assert rising[0] == pytest.approx(250e-9, abs=1.1e-9)
     assert falling[0] == pytest.approx(125e-9, abs=1.1e-9)
     assert len(rising) == 4 and len(falling) == 4
+
+
+def test_held_value_reads_the_end_and_its_movement():
+    time = np.linspace(0, 4e-6, 401)
+    value = 0.9 + 1e-3 * np.exp(-time / 0.5e-6)
+    level, moved = measure.held_value(time, value, 4e-6, 1e-6)
+    assert level == pytest.approx(0.9 + 1e-3 * math.exp(-8), rel=1e-12)
+    assert moved == pytest.approx(1e-3 * (math.exp(-6) - math.exp(-8)), rel=1e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.held_value(time, value, 4.5e-6, 1e-6)
+
+
+def test_supply_shift_needs_the_same_finite_codes():
+    low = {0: (-0.6, 0.9), 255: (0.6, 0.9)}
+    with pytest.raises(MeasurementError, match="codes"):
+        measure.supply_shift(low, {0: (-0.6, 0.9)})
+    with pytest.raises(MeasurementError, match="codes"):
+        measure.supply_shift({}, {})
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.supply_shift(low, {0: (-0.6, 0.9), 255: (math.nan, 0.9)})

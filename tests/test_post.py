@@ -238,3 +238,111 @@ def test_noise_missing_or_garbled(tmp_path):
         text.write("onoise_total_r.xdut.xtia.x9.x0.rbody_thermal = garbled\n")
     with pytest.raises(MeasurementError, match="unreadable"):
         post.noise(tmp_path)
+
+
+def lowsupply_files(folder, vod, voc, supplies=(1.42, 1.62), drift=None, tau=0.25e-6):
+    """The two runs of the low-supply deck: each output settles on its value with tau after each edge.
+
+    vod and voc map each supply to {code: value}; drift = (supply, code, volts per second) keeps Voc
+    moving through the last 2 us of that hold.
+    """
+    time = np.arange(0, 22e-6 + 1e-12, 5e-9)
+    for (name, _), supply in zip(post.LOWSUPPLY_RUNS, supplies):
+        code = np.interp(time, [0, 12e-6, 12.0002e-6, 17e-6, 17.0002e-6, 22e-6], [128, 128, 0, 0, 255, 255])
+        differential, common = np.zeros(time.size), np.zeros(time.size)
+        start, was = 0.0, (0.0, 0.0)
+        for value, end in post.LOWSUPPLY_HOLDS:
+            hold = (time > start) & (time <= end)
+            decay = np.exp(-(time[hold] - start) / tau)
+            differential[hold] = vod[supply][value] + (was[0] - vod[supply][value]) * decay
+            common[hold] = voc[supply][value] + (was[1] - voc[supply][value]) * decay
+            if drift and drift[:2] == (supply, value):
+                late = hold & (time > end - 2e-6)
+                common[late] += drift[2] * (time[late] - (end - 2e-6))
+            start, was = end, (differential[hold][-1], common[hold][-1])
+        write(folder / name, ["time", "v(vdd)", "v(code)", "v(outp)", "v(outn)"],
+              [time, np.minimum(time / 1e-6, 1) * supply, code, common + differential / 2, common - differential / 2])
+
+
+def ideal_vod(shifts=(0.0, 0.0, 0.0)):
+    return {code: (code - 127.5 + shift) * LSB_V for code, shift in zip((128, 0, 255), shifts)}
+
+
+def test_lowsupply_known_answer(tmp_path):
+    vod = {1.42: ideal_vod((0.3, -0.8, 0.5)), 1.62: ideal_vod()}
+    voc = {1.42: {128: 0.893, 0: 0.897, 255: 0.890}, 1.62: {128: 0.899, 0: 0.902, 255: 0.905}}
+    lowsupply_files(tmp_path, vod, voc)
+    figures = post.lowsupply(tmp_path)
+    assert figures["lowsupply_vocm_min_v"] == pytest.approx(0.890, abs=1e-6)
+    assert figures["lowsupply_vocm_max_v"] == pytest.approx(0.905, abs=1e-6)
+    assert figures["lowsupply_vod_shift_lsb"] == pytest.approx(0.8, abs=1e-4)
+    assert figures["lowsupply_vod_shift_code"] == 0
+
+
+@pytest.mark.parametrize("shifts, worst, code", [((0.2, 1.5, -0.6), 1.5, 0), ((0.2, 0.6, -1.5), 1.5, 255)])
+def test_lowsupply_worst_shift_either_code(tmp_path, shifts, worst, code):
+    voc = {supply: dict.fromkeys((128, 0, 255), 0.9) for supply in (1.42, 1.62)}
+    lowsupply_files(tmp_path, {1.42: ideal_vod(), 1.62: ideal_vod(shifts)}, voc)
+    figures = post.lowsupply(tmp_path)
+    assert figures["lowsupply_vod_shift_lsb"] == pytest.approx(worst, abs=1e-4)
+    assert figures["lowsupply_vod_shift_code"] == code
+
+
+@pytest.mark.parametrize("low, high", [(0.86, 0.93), (0.93, 0.86)])
+def test_lowsupply_common_mode_extremes_either_supply(tmp_path, low, high):
+    voc = {1.42: {128: 0.9, 0: low, 255: 0.9}, 1.62: {128: high, 0: 0.9, 255: 0.9}}
+    lowsupply_files(tmp_path, {1.42: ideal_vod(), 1.62: ideal_vod()}, voc)
+    figures = post.lowsupply(tmp_path)
+    assert figures["lowsupply_vocm_min_v"] == pytest.approx(0.86, abs=1e-6)
+    assert figures["lowsupply_vocm_max_v"] == pytest.approx(0.93, abs=1e-6)
+
+
+def test_lowsupply_high_state_gives_a_figure(tmp_path):
+    voc = {1.42: dict.fromkeys((128, 0, 255), 1.37), 1.62: dict.fromkeys((128, 0, 255), 0.898)}
+    lowsupply_files(tmp_path, {1.42: ideal_vod(), 1.62: ideal_vod()}, voc)
+    assert post.lowsupply(tmp_path)["lowsupply_vocm_max_v"] == pytest.approx(1.37, abs=1e-6)
+
+
+def test_lowsupply_moving_outputs_fail(tmp_path, capsys):
+    voc = {supply: dict.fromkeys((128, 0, 255), 0.9) for supply in (1.42, 1.62)}
+    vod = {1.42: ideal_vod(), 1.62: ideal_vod()}
+    lowsupply_files(tmp_path, vod, voc, drift=(1.42, 0, 100.0))
+    with pytest.raises(MeasurementError, match="still moving .*: 1.42 V code 0 Voc 0.9002 V by 0.1 mV$"):
+        post.lowsupply(tmp_path)
+    assert post.main(["lowsupply", str(tmp_path)]) == 1
+    assert "still moving" in capsys.readouterr().err
+    lowsupply_files(tmp_path, vod, voc, tau=3e-6)
+    with pytest.raises(MeasurementError, match="still moving"):
+        post.lowsupply(tmp_path)
+    lowsupply_files(tmp_path, vod, voc, drift=(1.62, 255, 10.0))
+    assert post.lowsupply(tmp_path)["lowsupply_vocm_max_v"] == pytest.approx(0.9, abs=1e-4)
+
+
+def test_lowsupply_wrong_supply_fails(tmp_path):
+    voc = {supply: dict.fromkeys((128, 0, 255), 0.9) for supply in (1.62, 1.8)}
+    lowsupply_files(tmp_path, {1.62: ideal_vod(), 1.8: ideal_vod()}, voc, supplies=(1.62, 1.8))
+    with pytest.raises(MeasurementError, match="VDD"):
+        post.lowsupply(tmp_path)
+
+
+def test_lowsupply_missing_short_or_garbled(tmp_path):
+    voc = {supply: dict.fromkeys((128, 0, 255), 0.9) for supply in (1.42, 1.62)}
+    vod = {1.42: ideal_vod(), 1.62: ideal_vod()}
+    with pytest.raises(MeasurementError, match="missing"):
+        post.lowsupply(tmp_path)
+    lowsupply_files(tmp_path, vod, voc)
+    (tmp_path / "lowsupply_162.txt").unlink()
+    with pytest.raises(MeasurementError, match="lowsupply_162.txt is missing"):
+        post.lowsupply(tmp_path)
+    lowsupply_files(tmp_path, vod, voc)
+    path = tmp_path / "lowsupply_142.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:3500]) + "\n")
+    with pytest.raises(MeasurementError, match="outside the data"):
+        post.lowsupply(tmp_path)
+    path.write_text("\n".join(lines[:2000] + [lines[2000].replace("e", "x", 1)] + lines[2001:]) + "\n")
+    with pytest.raises(MeasurementError):
+        post.lowsupply(tmp_path)
+    path.write_text("time v(vdd) v(outp) v(outn)\n" + "\n".join(" ".join(line.split()[:2] + line.split()[3:]) for line in lines[1:]) + "\n")
+    with pytest.raises(MeasurementError, match="no column code"):
+        post.lowsupply(tmp_path)

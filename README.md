@@ -166,6 +166,7 @@ signoff must be on the machine). The other commands make the records that are to
 | model | `komtrim/modelbench.py` | block runs fit the Verilog-A model, then the model and komtrim in transistors are clocked at 4 MHz through codes 0, 17, ..., 255 and 128, each held for two clocks | model_err_lsb, the fitted parameters, model_span_v |
 | model_fit | `komtrim/modelbench.py --fit` | the block runs and the fit alone, and the model's static figures | model_span_v, model_offset_lsb, model_gain_error_pct, the fitted parameters |
 | noise | `benches/noise.sp` | komtrim_analog at code 128, CLK low, `.noise` of V(OUTP, OUTN) from 10 Hz to 1 GHz | noise_10k_nv, noise_uv, noise_lsb, noise_resistors_uv |
+| lowsupply | `benches/lowsupply.sp` | komtrim_analog, CLK low, started from rest at VDD 1.42 V and at 1.62 V, codes 128, 0 and 255 held in turn (see doc/notes/lowsupply_bench.md) | lowsupply_vocm_min_v, lowsupply_vocm_max_v, lowsupply_vod_shift_lsb |
 
 Waveform figures are computed by `komtrim/post.py` and `komtrim/measure.py`, which have their
 own tests in `tests/`. The tia brings the feedback side of its loop (Rf, Cf and the tap string) out
@@ -180,8 +181,11 @@ gain at slow transistors with low resistors), highstart (recovery from both outp
 10 us), power_up_code (Vod below -0.55 V after power-up with CLK high and RST_N low), highop (the
 operating point solved from both outputs at 1.4 V has Voc within 0.9 V +- 25 mV) and
 vocm_mismatch_low and vocm_mismatch_high (Voc over the 8 mismatch samples at tt), output_noise
-(differential output noise from 10 Hz to 1 GHz at most 0.1 LSB rms at every corner) and model_span
-(the span of the model fitted at each corner, within the limits of function_span).
+(differential output noise from 10 Hz to 1 GHz at most 0.1 LSB rms at every corner), model_span
+(the span of the model fitted at each corner, within the limits of function_span) and
+lowsupply_vocm_low, lowsupply_vocm_high and lowsupply_vod_shift (started from rest at VDD 1.42 and
+1.62 V, Voc within 0.9 V +- 25 mV and Vod at 1.42 V within 1 LSB of its value at 1.62 V, at every
+corner).
 
 glitch_mv is the largest move of Vod against the direction of a full-scale step after the
 applying CLK edge, the worse of the two steps (doc/notes/step_glitch.md). The noise figures come
