@@ -157,6 +157,33 @@ def glitch(time, value, edge, final, stop, share=0.1):
     return max(float(against[worst]), 0.0), float(times[worst] - edge)
 
 
+def step_difference(time, value, edge, reference_edge, window, before=1e-9):
+    """A step less a reference step, aligned at their edges, over window after the edges.
+
+    Each step is the waveform after its edge less its settled value, read `before` seconds ahead of
+    that edge. Gives the difference of largest size with its sign, its time after the edge, and the
+    net signed area of the difference over the window (V s), in which moves of opposite sign cancel.
+    Both steps are read on the union of their sample times, so peak and area are exact for the
+    linearly interpolated data.
+    """
+    time, value = _waveform(time, value)
+    if not window > 0 or not before > 0:
+        raise MeasurementError(f"window {window!r} s and lead {before!r} s must be positive")
+    offsets = [np.array([0.0, window])]
+    for start in (edge, reference_edge):
+        inside = _window(time, start - before, start + window)
+        offsets.append(time[inside] - start)
+    grid = np.unique(np.clip(np.concatenate(offsets), 0.0, window))
+
+    def response(start):
+        return np.interp(start + grid, time, value) - float(np.interp(start - before, time, value))
+
+    difference = response(edge) - response(reference_edge)
+    worst = int(np.argmax(np.abs(difference)))
+    area = float(np.sum((difference[1:] + difference[:-1]) / 2 * np.diff(grid)))
+    return float(difference[worst]), float(grid[worst]), area
+
+
 def spectral_density(frequency, density, at):
     """A noise density at one frequency, interpolated on log scales."""
     frequency, density = _spectrum(frequency, density)

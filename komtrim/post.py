@@ -19,6 +19,14 @@ from .measure import LSB_V, MeasurementError
 CLOCK_PERIOD = 250e-9
 STEPS = ((1000.1e-9, 1125.1e-9), (3000.1e-9, 3125.1e-9))
 STEP_WINDOW = 2e-6
+# carry bench timing: code 126 at the operating point, and the CLK falling edges that apply the
+# codes after it, as the deck's sources set them
+CARRY_CODES = (126, 127, 128, 129, 128, 127)
+CARRY_EDGES = (375.1e-9, 625.1e-9, 875.1e-9, 1125.1e-9, 1375.1e-9)
+# from an applying edge to the next registering edge
+CARRY_WINDOW = 125e-9
+# settled values are read this long before an applying edge
+CARRY_LEAD = 1e-9
 # start-up bands: Vod to half an LSB, Voc to 10 mV
 VOC_BAND_V = 0.010
 # the code staircase of the dc sweep, and how still its last two samples of a code must be
@@ -115,6 +123,63 @@ def step(folder):
     }
 
 
+def line_code(table, at, high):
+    """The code that the decoded lines T14 to T0 and B3 to B0 carry at a time."""
+    time = table[next(iter(table))]
+    levels = {}
+    for name in [f"t{index}" for index in range(15)] + [f"b{index}" for index in range(4)]:
+        level = float(np.interp(at, time, column(table, f"xdut.{name}"))) / high
+        if 0.1 < level < 0.9:
+            raise MeasurementError(f"line {name.upper()} at {at * 1e9:.1f} ns is at {level:.0%} of VDD")
+        levels[name] = level > 0.5
+    segments = [levels[f"t{index}"] for index in range(15)]
+    if any(upper and not lower for lower, upper in zip(segments, segments[1:])):
+        raise MeasurementError(f"lines T14 to T0 at {at * 1e9:.1f} ns are no thermometer code")
+    return 16 * sum(segments) + sum(levels[f"b{index}"] << index for index in range(4))
+
+
+def carry(folder):
+    """The carry step less the plain one-LSB step in the same direction, from the applying edge to the
+    next registering edge: carry_glitch_mv is the largest size of the difference and carry_glitch_mvns
+    the magnitude of its net signed area, each the worse of the two directions. The per-direction
+    figures keep their sign (Vod of the carry step less Vod of the plain one).
+    """
+    table = read_table(folder / "carry.txt")
+    time = table[next(iter(table))]
+    vod = column(table, "outp") - column(table, "outn")
+    clock = column(table, "clk")
+    high = float(np.max(clock))
+    falling = measure.crossings(time, clock, high / 2, rising=False)
+    for edge in CARRY_EDGES:
+        if falling.size == 0 or np.min(np.abs(falling - edge)) > 2e-9:
+            raise MeasurementError(f"no CLK falling edge near {edge * 1e9:.1f} ns")
+
+    # the codes on the decoded lines, and one LSB a step
+    before = [edge - CARRY_LEAD for edge in CARRY_EDGES]
+    for at, wanted in zip([time[0]] + before, CARRY_CODES):
+        found = line_code(table, at, high)
+        if found != wanted:
+            raise MeasurementError(f"code {found} at {at * 1e9:.1f} ns, not {wanted}")
+    settled = np.interp(before + [CARRY_EDGES[-1] + CARRY_WINDOW], time, vod)
+    for start, stop, code, following in zip(settled, settled[1:], CARRY_CODES, CARRY_CODES[1:]):
+        if abs((stop - start) / LSB_V - (following - code)) > 0.5:
+            raise MeasurementError(f"code {code} to {following} moves Vod by {(stop - start) * 1e3:.3f} mV")
+
+    # 127 to 128 less 126 to 127, and 128 to 127 less 129 to 128
+    up = measure.step_difference(time, vod, CARRY_EDGES[1], CARRY_EDGES[0], CARRY_WINDOW, CARRY_LEAD)
+    down = measure.step_difference(time, vod, CARRY_EDGES[4], CARRY_EDGES[3], CARRY_WINDOW, CARRY_LEAD)
+    return {
+        "carry_glitch_mv": max(abs(up[0]), abs(down[0])) * 1e3,
+        "carry_glitch_mvns": max(abs(up[2]), abs(down[2])) * 1e12,
+        "carry_up_mv": up[0] * 1e3,
+        "carry_up_ns": up[1] * 1e9,
+        "carry_up_mvns": up[2] * 1e12,
+        "carry_down_mv": down[0] * 1e3,
+        "carry_down_ns": down[1] * 1e9,
+        "carry_down_mvns": down[2] * 1e12,
+    }
+
+
 def _recovery(table, edge):
     time = table[next(iter(table))]
     outp, outn = column(table, "outp"), column(table, "outn")
@@ -180,7 +245,8 @@ def noise(folder):
     }
 
 
-BENCHES = {"dcsweep": dcsweep, "step": step, "startup": startup, "highstart": highstart, "noise": noise}
+BENCHES = {"dcsweep": dcsweep, "step": step, "carry": carry, "startup": startup, "highstart": highstart,
+           "noise": noise}
 
 
 def main(arguments):

@@ -149,3 +149,78 @@ def test_crossings_direction():
     assert rising[0] == pytest.approx(250e-9, abs=1.1e-9)
     assert falling[0] == pytest.approx(125e-9, abs=1.1e-9)
     assert len(rising) == 4 and len(falling) == 4
+
+
+def two_steps(bumps=(), plain=100e-9, carry=350e-9, tau=5e-9, spacing=10e-12):
+    """Two one-LSB rising steps from different levels, the second with Gaussian bumps (height, time, width)."""
+    time = np.arange(0, 600e-9, spacing)
+    value = np.full(time.size, -1.5 * LSB_V)
+    for edge in (plain, carry):
+        late = np.clip(time - edge, 0, None)
+        value += LSB_V * (1 - np.exp(-late / tau))
+    for height, at, width in bumps:
+        value += height * np.exp(-((time - carry - at) / width) ** 2)
+    return time, value
+
+
+def test_step_difference_of_known_bump():
+    time, value = two_steps([(-0.4e-3, 0.5e-9, 0.2e-9)])
+    peak, at, area = measure.step_difference(time, value, 350e-9, 100e-9, 125e-9)
+    assert peak == pytest.approx(-0.4e-3, rel=1e-3)
+    assert at == pytest.approx(0.5e-9, abs=11e-12)
+    assert area == pytest.approx(-0.4e-3 * 0.2e-9 * math.sqrt(math.pi), rel=1e-3)
+
+
+def test_step_difference_of_equal_steps_is_zero():
+    time, value = two_steps()
+    peak, _, area = measure.step_difference(time, value, 350e-9, 100e-9, 125e-9)
+    assert peak == pytest.approx(0, abs=1e-12)
+    assert area == pytest.approx(0, abs=1e-21)
+
+
+def test_step_difference_swapped_edges_flip_the_sign():
+    time, value = two_steps([(0.3e-3, 2e-9, 0.5e-9)])
+    peak, at, area = measure.step_difference(time, value, 100e-9, 350e-9, 125e-9)
+    assert peak == pytest.approx(-0.3e-3, rel=1e-3)
+    assert at == pytest.approx(2e-9, abs=11e-12)
+    assert area == pytest.approx(-0.3e-3 * 0.5e-9 * math.sqrt(math.pi), rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, -0.5e-3), (0.5e-3, -0.3e-3)])
+def test_step_difference_peak_by_size_in_either_order(first, second):
+    time, value = two_steps([(first, 1e-9, 0.2e-9), (second, 4e-9, 0.2e-9)])
+    peak, at, area = measure.step_difference(time, value, 350e-9, 100e-9, 125e-9)
+    larger = first if abs(first) > abs(second) else second
+    assert peak == pytest.approx(larger, rel=1e-3)
+    assert at == pytest.approx(1e-9 if larger == first else 4e-9, abs=11e-12)
+    assert area == pytest.approx((first + second) * 0.2e-9 * math.sqrt(math.pi), rel=1e-3)
+
+
+def test_step_difference_area_is_net():
+    time, value = two_steps([(0.4e-3, 1e-9, 0.3e-9), (-0.4e-3, 3e-9, 0.3e-9)])
+    peak, _, area = measure.step_difference(time, value, 350e-9, 100e-9, 125e-9)
+    assert abs(peak) == pytest.approx(0.4e-3, rel=1e-3)
+    assert area == pytest.approx(0, abs=1e-18)
+
+
+def test_step_difference_only_inside_the_window():
+    time, value = two_steps([(0.2e-3, 1e-9, 0.2e-9), (0.9e-3, 140e-9, 0.2e-9), (0.9e-3, -3e-9, 0.2e-9)])
+    peak, at, _ = measure.step_difference(time, value, 350e-9, 100e-9, 125e-9)
+    assert peak == pytest.approx(0.2e-3, rel=1e-3)
+    assert at == pytest.approx(1e-9, abs=11e-12)
+
+
+def test_step_difference_bad_inputs():
+    time, value = two_steps()
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.step_difference(time, value, 500e-9, 100e-9, 125e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.step_difference(time, value, 350e-9, 0.5e-9, 125e-9)
+    with pytest.raises(MeasurementError, match="positive"):
+        measure.step_difference(time, value, 350e-9, 100e-9, 0)
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.step_difference(time, np.where(time > 351e-9, np.nan, value), 350e-9, 100e-9, 125e-9)
+    with pytest.raises(MeasurementError, match="expected"):
+        measure.step_difference(time, value[:-3], 350e-9, 100e-9, 125e-9)
+    with pytest.raises(MeasurementError, match="not numbers"):
+        measure.step_difference(time, ["x"] * time.size, 350e-9, 100e-9, 125e-9)

@@ -238,3 +238,105 @@ def test_noise_missing_or_garbled(tmp_path):
         text.write("onoise_total_r.xdut.xtia.x9.x0.rbody_thermal = garbled\n")
     with pytest.raises(MeasurementError, match="unreadable"):
         post.noise(tmp_path)
+
+
+def carry_waves(up=(0.0, 0.3e-9), down=(0.0, 0.3e-9), codes=post.CARRY_CODES, gain=1.0):
+    """What the carry deck writes: codes registered on rising and applied on falling CLK edges, with a
+    Gaussian bump (height, width) 2 ns after the applying edges of 128 and of the last 127."""
+    time = np.arange(0, 1510e-9, 0.05e-9)
+    clock = np.where(((time - 250e-9) % 250e-9 < 125e-9) & (time >= 250e-9), 1.8, 0.0)
+    register = np.full(time.size, codes[0])
+    vod = np.full(time.size, (codes[0] - 127.5) * gain * LSB_V)
+    for edge, before, after in zip(post.CARRY_EDGES, codes, codes[1:]):
+        register[time >= edge - 125e-9] = after
+        late = np.clip(time - edge, 0, None)
+        vod += (after - before) * gain * LSB_V * (1 - np.exp(-late / 5e-9))
+    for edge, (height, width) in ((post.CARRY_EDGES[1], up), (post.CARRY_EDGES[4], down)):
+        vod += height * np.exp(-((time - edge - 2e-9) / width) ** 2)
+    lines = [1.8 * (register // 16 > index) for index in range(14, -1, -1)]
+    lines += [1.8 * ((register >> index) & 1) for index in range(3, -1, -1)]
+    return time, clock, vod, lines
+
+
+def write_carry(folder, time, clock, vod, lines):
+    names = ["time", "v(outp)", "v(outn)", "v(clk)"]
+    names += [f"v(xdut.t{index})" for index in range(14, -1, -1)] + [f"v(xdut.b{index})" for index in range(3, -1, -1)]
+    write(folder / "carry.txt", names, [time, 0.9 + vod / 2, 0.9 - vod / 2, clock] + lines)
+
+
+def bump_area(height, width):
+    return height * width * np.sqrt(np.pi) * 1e12
+
+
+def test_carry_of_known_glitches(tmp_path):
+    write_carry(tmp_path, *carry_waves(up=(-0.4e-3, 0.3e-9), down=(0.25e-3, 0.3e-9)))
+    figures = post.carry(tmp_path)
+    assert figures["carry_glitch_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["carry_up_mv"] == pytest.approx(-0.4, rel=1e-3)
+    assert figures["carry_down_mv"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["carry_up_ns"] == pytest.approx(2, abs=0.03)
+    assert figures["carry_glitch_mvns"] == pytest.approx(abs(bump_area(-0.4e-3, 0.3e-9)), rel=1e-3)
+    assert figures["carry_up_mvns"] == pytest.approx(bump_area(-0.4e-3, 0.3e-9), rel=1e-3)
+    assert figures["carry_down_mvns"] == pytest.approx(bump_area(0.25e-3, 0.3e-9), rel=1e-3)
+
+
+def test_carry_without_glitch_reads_zero(tmp_path):
+    write_carry(tmp_path, *carry_waves())
+    figures = post.carry(tmp_path)
+    assert figures["carry_glitch_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["carry_glitch_mvns"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("up, down", [((-0.4e-3, 0.1e-9), (0.2e-3, 0.6e-9)), ((0.2e-3, 0.6e-9), (-0.4e-3, 0.1e-9))])
+def test_carry_worst_direction_in_either_order(tmp_path, up, down):
+    write_carry(tmp_path, *carry_waves(up=up, down=down))
+    figures = post.carry(tmp_path)
+    # the tall narrow bump has the peak and the low wide one the area
+    assert figures["carry_glitch_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["carry_glitch_mvns"] == pytest.approx(bump_area(0.2e-3, 0.6e-9), rel=1e-3)
+    assert figures["carry_up_mv"] == pytest.approx(up[0] * 1e3, rel=1e-3)
+    assert figures["carry_down_mv"] == pytest.approx(down[0] * 1e3, rel=1e-3)
+
+
+def test_carry_must_start_at_126(tmp_path):
+    write_carry(tmp_path, *carry_waves(codes=(127, 127, 128, 129, 128, 127)))
+    with pytest.raises(MeasurementError, match="code 127 at 0.0 ns, not 126"):
+        post.carry(tmp_path)
+
+
+def test_carry_needs_one_lsb_steps(tmp_path):
+    write_carry(tmp_path, *carry_waves(gain=-1.0))
+    with pytest.raises(MeasurementError, match="moves Vod"):
+        post.carry(tmp_path)
+    write_carry(tmp_path, *carry_waves(gain=1.6))
+    with pytest.raises(MeasurementError, match="moves Vod"):
+        post.carry(tmp_path)
+
+
+def test_carry_lines_between_levels_fail(tmp_path):
+    time, clock, vod, lines = carry_waves()
+    lines[7] = np.full(time.size, 0.9)
+    write_carry(tmp_path, time, clock, vod, lines)
+    with pytest.raises(MeasurementError, match="line T7"):
+        post.carry(tmp_path)
+
+
+def test_carry_needs_the_clock_edges(tmp_path):
+    time, clock, vod, lines = carry_waves()
+    write_carry(tmp_path, time, np.roll(clock, 2000), vod, lines)
+    with pytest.raises(MeasurementError, match="CLK falling edge"):
+        post.carry(tmp_path)
+
+
+def test_carry_missing_or_garbled(tmp_path, capsys):
+    assert post.main(["carry", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+    time, clock, vod, lines = carry_waves(up=(-0.4e-3, 0.3e-9))
+    write_carry(tmp_path, time, clock, np.where(np.abs(time - 626e-9) < 0.1e-9, np.nan, vod), lines)
+    with pytest.raises(MeasurementError, match="not finite"):
+        post.carry(tmp_path)
+    write_carry(tmp_path, time, clock, vod, lines)
+    text = (tmp_path / "carry.txt").read_text().splitlines()
+    (tmp_path / "carry.txt").write_text("\n".join(text[:9000] + [text[9000].replace("e", "x", 1)] + text[9001:]) + "\n")
+    assert post.main(["carry", str(tmp_path)]) == 1
+    assert "carry" in capsys.readouterr().err

@@ -153,6 +153,7 @@ signoff must be on the machine). The other commands make the records that are to
 |---|---|---|---|
 | dcsweep | `benches/dcsweep.sp` | komtrim_analog, CLK low, the code stepped every 3 us and solved warm (see doc/notes/dc_sweep_cold_start.md) | span_v, dnl_max_lsb, inl_max_lsb, vocm_min_v, vocm_max_v, offset_lsb |
 | step | `benches/step.sp` | komtrim, 4 MHz, 0 to 255 and back | settle_ns, sum_dip_mv, early_mv, glitch_mv |
+| carry | `benches/carry.sp` | komtrim, 4 MHz, from the operating point at code 126 through 127, 128, 129, 128 and 127 | carry_glitch_mv, carry_glitch_mvns |
 | loop | `benches/loop.sp` | komtrim_analog, codes 0, 128, 255, Tian's double injection | pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, ugf_ratio |
 | vi_loop | `benches/vi_loop.sp` | v2i, vcmref, both op-amps, bias | pm_deg (each loop), iref_ua, vcm_v |
 | startup | `benches/startup.sp` | komtrim_analog, VDD ramp, CLK held high, RST_N low until after the ramp | startup_us, reset_vod_v |
@@ -181,7 +182,9 @@ gain at slow transistors with low resistors), highstart (recovery from both outp
 operating point solved from both outputs at 1.4 V has Voc within 0.9 V +- 25 mV) and
 vocm_mismatch_low and vocm_mismatch_high (Voc over the 8 mismatch samples at tt), output_noise
 (differential output noise from 10 Hz to 1 GHz at most 0.1 LSB rms at every corner) and model_span
-(the span of the model fitted at each corner, within the limits of function_span).
+(the span of the model fitted at each corner, within the limits of function_span). The row
+carry_glitch holds the one-LSB step at the major carry (127 to 128 and back), less the plain
+one-LSB step in the same direction, to 0.5 LSB at every corner (doc/notes/carry_glitch.md).
 
 glitch_mv is the largest move of Vod against the direction of a full-scale step after the
 applying CLK edge, the worse of the two steps (doc/notes/step_glitch.md). The noise figures come
