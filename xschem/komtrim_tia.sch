@@ -6,16 +6,14 @@ S {}
 E {}
 T {komtrim_tia
 fully differential two-stage Miller OTA, PMOS input pair, Rf from each output side to its summing node,
-triode CMFB through both stages, integrator on the reference strings, way out of both outputs high} 0 -1520 0 0 0.4 0.4 {}
+triode CMFB through both stages, cross-coupled cm load on the first stage,
+NMOS integrator on the reference strings, way out of both outputs high} 0 -1540 0 0 0.4 0.4 {}
 T {diode for ib_tia, 10 ua a unit
 at vov near 0.2 v} 820 -60 0 0 0.2 0.2 {}
 T {split tail 30 ua,
 l=1 like the diode} 390 -1160 0 0 0.2 0.2 {}
 T {split tail 30 ua} 1490 -1160 0 0 0.2 0.2 {}
 T {replica tail, same vsd as mt1 and mt2} 1030 -1262 0 0 0.2 0.2 {}
-T {lvt pair for summing nodes near
-0.6 v, l=1 for gain} 350 -1060 0 0 0.2 0.2 {}
-T {lvt pair} 1490 -1060 0 0 0.2 0.2 {}
 T {replica of the pair at its
 current density} 700 -950 0 0 0.2 0.2 {}
 T {replica half} 1150 -950 0 0 0.2 0.2 {}
@@ -42,24 +40,6 @@ T {driver, small gate keeps the second pole
 high; lvt keeps x1 low enough hot for
 the input pair} 200 -600 0 0 0.2 0.2 {}
 T {driver, lvt like mn1} 1660 -600 0 0 0.2 0.2 {}
-T {2.5 ua tail slews ci at 0.6 v/us;
-at ss_cold it runs in triode at 1.2 ua} 1190 -80 0 0 0.2 0.2 {}
-T {tm side, 128 um2 keeps the pair
-offset near 1.7 mv sigma} 760 100 0 0 0.2 0.2 {}
-T {vcm side, same size as mca} 1290 100 0 0 0.2 0.2 {}
-T {mirror diode, long and strong so its
-mismatch refers small to the pair} 1290 280 0 0 0.2 0.2 {}
-T {mirror output,
-same size as mcd} 880 330 0 0 0.2 0.2 {}
-T {10 ua detector tail, one unit of
-the diode; 5.6 ua in triode at ss_cold} 1790 -140 0 0 0.2 0.2 {}
-T {64 times mhb1 plus mhb2, holds
-the detector off until tm is near
-0.1 v above vcm} 1380 220 0 0 0.2 0.2 {}
-T {lifts x1 once tm is
-well above vcm} 1660 220 0 0 0.2 0.2 {}
-T {lifts x2, same size
-as mhb1} 1900 220 0 0 0.2 0.2 {}
 T {one unit between the split tails
 lowers gm1 so the cm loop keeps up} 640 -1070 0 0 0.2 0.2 {}
 T {nulling resistor, 4.4 kohm puts
@@ -75,15 +55,56 @@ T {one unit} 250 440 0 0 0.2 0.2 {}
 T {5.2 pf, rf*cf near 25 ns holds
 the summing node in a step} 10 40 0 0 0.2 0.2 {}
 T {rf*cf near 25 ns} 10 420 0 0 0.2 0.2 {}
-T {4.2 pf, puts the integrator crossover well
-below the cm unity-gain frequency} 640 420 0 0 0.2 0.2 {}
 T {cmfb sign chain: voc up, sense strings conduct more, sn and vg fall,
 ml1 and ml2 sink less, x1 and x2 rise, mn1 and mn2 sink more, voc falls} 0 800 0 0 0.25 0.25 {}
 T {integrator sign chain: tm up, vr falls, reference strings conduct less,
 r1 and r2 rise, ml1 and ml2 sink less, voc falls} 0 880 0 0 0.25 0.25 {}
 T {feedback network} 20 -270 0 0 0.3 0.3 {}
 T {cmfb integrator} 760 -270 0 0 0.3 0.3 {}
-T {way out of both outputs high} 1420 -270 0 0 0.3 0.3 {}
+T {mirror output, same size as mcd} 870 -180 0 0 0.2 0.2 {}
+T {mirror diode, pmos so that vr
+can rise to vdd - 0.2 v} 1330 -180 0 0 0.2 0.2 {}
+T {nmos pair takes its 0.9 v inputs
+with the tail's headroom at any supply.
+long and narrow for low gm, so the
+integral path crosses under the
+proportional path far below the
+first-stage cm pole} 910 320 0 0 0.2 0.2 {}
+T {vcm side, same size as mca} 1330 100 0 0 0.2 0.2 {}
+T {integrator tail, 1:1 with mnb,
+3.2 ua} 1200 240 0 0 0.2 0.2 {}
+T {3.5 ua for the nmos bias of
+the integrator and the detector} 1600 -60 0 0 0.2 0.2 {}
+T {nb diode, mirrors mt4's 3.5 ua} 1590 240 0 0 0.2 0.2 {}
+T {4.2 pf, puts the integrator crossover well
+below the cm unity-gain frequency} 630 295 0 0 0.2 0.2 {}
+T {way out of both outputs high} 120 990 0 0 0.3 0.3 {}
+T {first-stage common-mode load} 980 990 0 0 0.3 0.3 {}
+T {mirror diode for mha} 345 1085 0 0 0.2 0.2 {}
+T {64 times mha, which carries almost
+nothing until tm is 0.15 v over vcm} 260 1210 0 0 0.2 0.2 {}
+T {tm side, 1/64 of mhb} 490 1345 0 0 0.2 0.2 {}
+T {detector tail, 4:1 with mnb,
+15 ua} 370 1500 0 0 0.2 0.2 {}
+T {lifts x1 once tm is
+well above vcm} 640 1200 0 0 0.2 0.2 {}
+T {lifts x2, same size
+as mhp1} 860 1200 0 0 0.2 0.2 {}
+T {the diode and cross-coupled pairs cancel
+for differential signals and add about
+2 gm in cm, so the first-stage cm pole
+moves far above the integrator crossing
+while the differential gain stays} 1000 1100 0 0 0.2 0.2 {}
+T {x1 diode} 1070 1510 0 0 0.2 0.2 {}
+T {same size as mxd1} 1290 1510 0 0 0.2 0.2 {}
+T {same size as mxd1} 1510 1510 0 0 0.2 0.2 {}
+T {x2 diode} 1730 1510 0 0 0.2 0.2 {}
+T {l=0.35 lowers the lvt threshold, so
+s1 sits 0.25 v below vdd at 1.42 v,
+ss, -40 c, and the tails keep 93 %
+of their current. w doubled for the
+same gate area} 250 -1090 0 0 0.2 0.2 {}
+T {short lvt pair, as m1} 1490 -1060 0 0 0.2 0.2 {}
 N 0 -1300 1850 -1300 {}
 N 0 -400 1940 -400 {}
 N 600 -1210 600 -1300 {}
@@ -247,78 +268,129 @@ N 460 390 460 410 {}
 N 460 470 460 490 {}
 N 440 -40 440 520 {}
 N 440 520 420 520 {}
-N 500 -200 2000 -200 {}
-N 500 700 2000 700 {}
 N 800 -130 800 -200 {}
 N 800 -100 820 -100 {}
 N 820 -100 820 -130 {}
 N 820 -130 800 -130 {}
-N 1100 -130 1100 -200 {}
-N 1100 -100 1120 -100 {}
-N 1120 -100 1120 -130 {}
-N 1120 -130 1100 -130 {}
-N 1700 -130 1700 -200 {}
-N 1700 -100 1720 -100 {}
-N 1720 -100 1720 -130 {}
-N 1720 -130 1700 -130 {}
 N 0 -160 700 -160 {}
 N 700 -160 700 -100 {}
 N 700 -100 760 -100 {}
 N 800 -70 800 -40 {}
 N 800 -40 740 -40 {}
 N 740 -40 740 -100 {}
-N 1060 -100 1020 -100 {}
-N 1660 -100 1620 -100 {}
-N 1100 -70 1100 0 {}
-N 1000 0 1200 0 {}
-N 1000 0 1000 30 {}
-N 1200 0 1200 30 {}
-N 1000 60 1020 60 {}
-N 1020 60 1020 30 {}
-N 1020 30 1000 30 {}
-N 1200 60 1180 60 {}
-N 1180 60 1180 30 {}
-N 1180 30 1200 30 {}
-N 960 60 920 60 {}
-N 1240 60 1280 60 {}
-N 1200 90 1200 230 {}
-N 1200 160 1100 160 {}
-N 1100 160 1100 260 {}
-N 1040 260 1160 260 {}
-N 1000 90 1000 230 {}
-N 1000 160 860 160 {}
-N 860 160 860 200 {}
-N 860 260 860 700 {}
 N 860 160 820 160 {}
-N 1200 290 1200 700 {}
-N 1000 290 1000 700 {}
-N 1200 260 1220 260 {}
-N 1220 260 1220 290 {}
-N 1220 290 1200 290 {}
-N 1000 260 980 260 {}
-N 980 260 980 290 {}
-N 980 290 1000 290 {}
-N 1700 -70 1700 0 {}
-N 1560 0 1960 0 {}
-N 1560 0 1560 30 {}
-N 1780 0 1780 30 {}
-N 1960 0 1960 30 {}
-N 1560 60 1580 60 {}
-N 1580 60 1580 30 {}
-N 1580 30 1560 30 {}
-N 1780 60 1760 60 {}
-N 1760 60 1760 30 {}
-N 1760 30 1780 30 {}
-N 1960 60 1980 60 {}
-N 1980 60 1980 30 {}
-N 1980 30 1960 30 {}
-N 1520 60 1480 60 {}
-N 1820 60 1920 60 {}
-N 1870 60 1870 120 {}
-N 1560 90 1560 700 {}
-N 1780 90 1780 140 {}
-N 1960 90 1960 140 {}
 N 0 640 60 640 {}
+N 500 -200 1800 -200 {}
+N 500 700 1800 700 {}
+N 1060 -70 1060 30 {}
+N 1060 0 880 0 {}
+N 880 0 880 220 {}
+N 880 280 880 700 {}
+N 880 160 840 160 {}
+N 1060 -100 1040 -100 {}
+N 1040 -100 1040 -130 {}
+N 1040 -130 1060 -130 {}
+N 1060 -130 1060 -200 {}
+N 1300 -100 1320 -100 {}
+N 1320 -100 1320 -130 {}
+N 1320 -130 1300 -130 {}
+N 1300 -130 1300 -200 {}
+N 1100 -100 1260 -100 {}
+N 1180 -100 1180 -40 {}
+N 1180 -40 1300 -40 {}
+N 1300 -70 1300 30 {}
+N 1060 60 1040 60 {}
+N 1100 60 1120 60 {}
+N 1300 60 1320 60 {}
+N 1260 60 1240 60 {}
+N 1060 90 1060 120 {}
+N 1060 120 1300 120 {}
+N 1300 120 1300 90 {}
+N 1180 120 1180 170 {}
+N 1180 200 1160 200 {}
+N 1160 200 1160 230 {}
+N 1160 230 1180 230 {}
+N 1180 230 1180 700 {}
+N 1560 -100 1540 -100 {}
+N 1540 -100 1540 -130 {}
+N 1540 -130 1560 -130 {}
+N 1600 -100 1620 -100 {}
+N 1560 -130 1560 -200 {}
+N 1560 -70 1560 170 {}
+N 1560 200 1580 200 {}
+N 1580 200 1580 230 {}
+N 1580 230 1560 230 {}
+N 1220 200 1520 200 {}
+N 1500 200 1500 140 {}
+N 1500 140 1560 140 {}
+N 1560 230 1560 700 {}
+N 100 1060 900 1060 {}
+N 100 1600 1820 1600 {}
+N 350 1460 370 1460 {}
+N 370 1460 370 1490 {}
+N 370 1490 350 1490 {}
+N 310 1460 290 1460 {}
+N 350 1490 350 1600 {}
+N 240 1320 260 1320 {}
+N 200 1320 180 1320 {}
+N 240 1290 240 1060 {}
+N 460 1320 440 1320 {}
+N 500 1320 520 1320 {}
+N 240 1350 240 1380 {}
+N 240 1380 460 1380 {}
+N 460 1380 460 1350 {}
+N 350 1380 350 1430 {}
+N 460 1160 440 1160 {}
+N 440 1160 440 1130 {}
+N 440 1130 460 1130 {}
+N 460 1130 460 1060 {}
+N 460 1190 460 1290 {}
+N 620 1160 640 1160 {}
+N 640 1160 640 1130 {}
+N 640 1130 620 1130 {}
+N 500 1160 580 1160 {}
+N 540 1160 540 1220 {}
+N 540 1220 460 1220 {}
+N 620 1130 620 1060 {}
+N 620 1190 620 1240 {}
+N 840 1160 860 1160 {}
+N 860 1160 860 1130 {}
+N 860 1130 840 1130 {}
+N 800 1160 780 1160 {}
+N 840 1130 840 1060 {}
+N 840 1190 840 1240 {}
+N 1060 1460 1080 1460 {}
+N 1080 1460 1080 1490 {}
+N 1080 1490 1060 1490 {}
+N 1020 1460 1000 1460 {}
+N 1000 1460 1000 1410 {}
+N 1000 1410 1060 1410 {}
+N 1280 1460 1300 1460 {}
+N 1300 1460 1300 1490 {}
+N 1300 1490 1280 1490 {}
+N 1240 1460 1220 1460 {}
+N 1500 1460 1480 1460 {}
+N 1480 1460 1480 1490 {}
+N 1480 1490 1500 1490 {}
+N 1540 1460 1560 1460 {}
+N 1720 1460 1700 1460 {}
+N 1700 1460 1700 1490 {}
+N 1700 1490 1720 1490 {}
+N 1760 1460 1780 1460 {}
+N 1780 1460 1780 1410 {}
+N 1780 1410 1720 1410 {}
+N 1060 1490 1060 1600 {}
+N 1060 1430 1060 1380 {}
+N 1280 1490 1280 1600 {}
+N 1280 1430 1280 1380 {}
+N 1500 1490 1500 1600 {}
+N 1500 1430 1500 1380 {}
+N 1720 1490 1720 1600 {}
+N 1720 1430 1720 1380 {}
+N 1060 1380 1280 1380 {}
+N 1500 1380 1720 1380 {}
+N 1170 1380 1170 1340 {}
+N 1610 1380 1610 1340 {}
 C {devices/iopin.sym} 0 -1300 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -400 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 20 0 1 {name=p3 lab=SUMP}
@@ -345,20 +417,20 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -1180 0 0 {name=MT3 L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -1000 0 1 {name=M1 L=1 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -1000 0 1 {name=M1 L=0.35 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -1000 0 0 {name=M2 L=1 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -1000 0 0 {name=M2 L=0.35 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 800 -1100 3 0 {name=RS1 L=19.15 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1000 0 0 {name=M3A L=1 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1000 0 0 {name=M3A L=0.35 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -1000 0 1 {name=M3B L=1 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -1000 0 1 {name=M3B L=0.35 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -438,43 +510,75 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 240 -40 0 1 {name=RF1 L=19.15 model=res_hi
 C {sky130_fd_pr/res_high_po_1p41.sym} 240 540 2 0 {name=RF2 L=19.15 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -40 2 0 {name=CF1 model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 540 0 0 {name=CF2 model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -100 0 0 {name=MT4 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -100 0 1 {name=MT4 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 60 0 0 {name=MCA L=4 W=32 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 60 0 1 {name=MCB L=4 W=32 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 260 0 0 {name=MCD L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1540 200 0 0 {name=MNB L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 1 {name=MCM L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 1 {name=MNT L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 860 230 0 0 {name=CI model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -100 0 0 {name=MT5 L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 60 0 1 {name=MCA L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 60 0 0 {name=MCB L=8 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -100 0 0 {name=MCD L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 60 0 0 {name=MHA L=1 W=64 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -100 0 1 {name=MCM L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 60 0 1 {name=MHB1 L=1 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 250 0 0 {name=CI model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 330 1460 0 0 {name=MNH L=2 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1320 0 0 {name=MHB L=1 W=32 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 1320 0 1 {name=MHA L=1 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1160 0 1 {name=MHD L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 60 0 0 {name=MHB2 L=1 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1160 0 0 {name=MHP1 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 1160 0 0 {name=MHP2 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1460 0 0 {name=MXD1 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1460 0 0 {name=MXC1 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 1460 0 1 {name=MXD2 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 1460 0 1 {name=MXC2 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -780 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -640 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 -640 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -525,16 +629,29 @@ C {devices/lab_wire.sym} 460 480 0 0 {name=l47 sig_type=std_logic lab=TN1}
 C {devices/lab_pin.sym} 420 520 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 -200 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 700 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 -100 0 0 {name=l51 sig_type=std_logic lab=IB_TIA}
-C {devices/lab_pin.sym} 1620 -100 0 0 {name=l52 sig_type=std_logic lab=IB_TIA}
-C {devices/lab_wire.sym} 1100 -30 1 0 {name=l53 sig_type=std_logic lab=SC}
-C {devices/lab_pin.sym} 920 60 0 0 {name=l54 sig_type=std_logic lab=TM}
-C {devices/lab_pin.sym} 1280 60 0 1 {name=l55 sig_type=std_logic lab=VCM}
-C {devices/lab_wire.sym} 1200 120 1 0 {name=l56 sig_type=std_logic lab=CD}
-C {devices/lab_pin.sym} 820 160 0 0 {name=l57 sig_type=std_logic lab=VR}
-C {devices/lab_wire.sym} 1630 0 0 0 {name=l58 sig_type=std_logic lab=SH}
-C {devices/lab_pin.sym} 1480 60 0 0 {name=l59 sig_type=std_logic lab=TM}
-C {devices/lab_pin.sym} 1870 120 1 0 {name=l60 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 1780 140 1 0 {name=l61 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1960 140 1 0 {name=l62 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 60 640 0 1 {name=l63 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 60 640 0 1 {name=l51 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 840 160 0 0 {name=l52 sig_type=std_logic lab=VR}
+C {devices/lab_wire.sym} 1300 0 1 0 {name=l53 sig_type=std_logic lab=CD}
+C {devices/lab_pin.sym} 1040 60 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 60 0 1 {name=l55 sig_type=std_logic lab=TM}
+C {devices/lab_pin.sym} 1320 60 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1240 60 0 0 {name=l57 sig_type=std_logic lab=VCM}
+C {devices/lab_wire.sym} 1120 120 0 0 {name=l58 sig_type=std_logic lab=SC}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l59 sig_type=std_logic lab=IB_TIA}
+C {devices/lab_wire.sym} 1560 60 1 0 {name=l60 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 100 1060 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 1600 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 290 1460 0 0 {name=l63 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 260 1320 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 1320 0 0 {name=l65 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 440 1320 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 1320 0 1 {name=l67 sig_type=std_logic lab=TM}
+C {devices/lab_wire.sym} 300 1380 0 0 {name=l68 sig_type=std_logic lab=SH}
+C {devices/lab_wire.sym} 460 1260 1 0 {name=l69 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 620 1240 3 0 {name=l70 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 780 1160 0 0 {name=l71 sig_type=std_logic lab=HD}
+C {devices/lab_pin.sym} 840 1240 3 0 {name=l72 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1220 1460 0 0 {name=l73 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1560 1460 0 1 {name=l74 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 1170 1340 1 0 {name=l75 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 1610 1340 1 0 {name=l76 sig_type=std_logic lab=X2}
