@@ -3,7 +3,8 @@
 * voltage and izp, izn the test current, so no inner device of the tia is named.
 
 * every ac analysis solves the operating point again from a cold start, where Newton, gmin and
-* source stepping mostly fail before a pseudo-transient finds it, so the pseudo-transient goes first
+* source stepping mostly fail before a pseudo-transient finds it, so the pseudo-transient goes first.
+* It runs 40 us, because the common-mode integrator settles its last millivolt in tens of us.
 .option klu
 
 izp 0 xdut.fbp dc 0 ac 0
@@ -13,7 +14,7 @@ izn 0 xdut.fbn dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 100n 10u 0
+optran 0 0 0 1u 40u 0
 save v(OUTP) v(OUTN) v(xdut.fbp) v(xdut.fbn) i(v.xdut.vbreakp) i(v.xdut.vbreakn)
 op
 
@@ -22,6 +23,7 @@ set pm_cm = 1000
 set ugf_dm = 1e12
 set ugf_cm = 1e12
 set ratio = 1e12
+set floor_cm = 1000
 set failed = 0
 
 * mode -1 drives the probes differentially and mode 1 in common mode, each with a voltage and a current run
@@ -33,7 +35,7 @@ foreach code 0 128 255
     alter @v.xdut.vbreakn[acmag] = $mode * 0.5
     alter izp ac = 0
     alter izn ac = 0
-    ac dec 20 1k 2g
+    ac dec 40 10 2g
     let tv = -(v(OUTP) + $mode * v(OUTN))/(v(xdut.fbp) + $mode * v(xdut.fbn))
     set vplot = $curplot
 
@@ -41,7 +43,7 @@ foreach code 0 128 255
     alter @v.xdut.vbreakn[acmag] = 0
     alter izp ac = 0.5
     alter izn ac = $mode * 0.5
-    ac dec 20 1k 2g
+    ac dec 40 10 2g
     let ia = i(v.xdut.vbreakp) + $mode * i(v.xdut.vbreakn)
     let ti = ia/(1 - ia)
     let tv = {$vplot}.tv
@@ -52,6 +54,13 @@ foreach code 0 128 255
       wrdata loop_dm_{$code}.txt gain_db phase_deg
     else
       wrdata loop_cm_{$code}.txt gain_db phase_deg
+
+      * least distance of the phase from +-180 deg, modulo 360, wherever the gain is above 0 dB
+      let distance = 180 - abs(180/pi*ph(loop_gain)) + 1000*(gain_db <= 0)
+      let least = vecmin(distance)
+      if least < $floor_cm
+        set floor_cm = $&least
+      end
     end
 
     let f_cross = -1
@@ -59,7 +68,7 @@ foreach code 0 128 255
     meas ac f_cross when gain_db=0 fall=1
     meas ac phase_cross find phase_deg at=f_cross
     if (f_cross > 0) & (phase_cross < 900) & (abs(phase_deg[0]) < 90) & (gain_db[0] > 20)
-      * the phase is unwrapped from 1 kHz, so the margin is folded back into one turn
+      * the phase is unwrapped from 10 Hz, so the margin is folded back into one turn
       let pm = 180 + phase_cross
       let pm = pm - 360*floor((pm + 180)/360)
       let ugf = f_cross/1e6
@@ -100,6 +109,7 @@ if $failed = 0
   echo "ugf_dm_mhz = $ugf_dm"
   echo "ugf_cm_mhz = $ugf_cm"
   echo "ugf_ratio = $ratio"
+  echo "cm_phase_floor_deg = $floor_cm"
 else
   echo "loop: a measure failed, no figures printed"
 end

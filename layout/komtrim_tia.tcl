@@ -101,7 +101,10 @@ proc mos {type params left base drain gate source body} {
     set w [dict get $params w]
     set l [dict get $params l]
     set nf [dict get $params nf]
-    set cell [magic::gencell_makecell $generator$type w $w l $l nf $nf m 1 guard 1 viagb 100]
+    # a short gate's bottom contacts leave first metal under its minimum area, and the strap
+    # reaches the top ones only
+    set contacts [expr {$l < 0.5 ? {botc 0} : {}}]
+    set cell [magic::gencell_makecell $generator$type w $w l $l nf $nf m 1 guard 1 viagb 100 {*}$contacts]
     lassign [place_at $cell $left $base] x y bbox
     lassign $bbox x1 y1 x2 y2
     # finger pitch, gate pad and ring offsets as the generators draw them
@@ -207,13 +210,14 @@ proc channel {} {
 
 set base 0.0
 
-# feedback and miller caps, cf1 and cf2 crossed over two rows
+# integrator cap first, so that the vr track stays short and meets only vss and sump,
+# then the feedback and miller caps, cf1 and cf2 crossed over two rows
 set left 0.0
+set left [mim 45 VR VSS $left $base]
 foreach {top_plate bottom_plate} {SUMP FBP SUMN FBN SUMP FBP SUMN FBN} {
     set left [mim 25 $top_plate $bottom_plate $left $base]
 }
 set left [mim 16 Z1 OUTN $left $base]
-set left [mim 45 VR VSS $left $base]
 set base [channel]
 
 set left 0.0
@@ -260,10 +264,10 @@ foreach {type size drain gate source} {
 # nulling resistors
 set left [resistors 18 {{VSS VSS} {Z1 X1} {Z2 X2} {VSS VSS}} $left $base]
 
-# rf, tap string and rs1 as one row of units, mirrored about rs1
+# rf, tap string and rs1 (three units in parallel) as one row of units, mirrored about rs1
 set unit_length 19.15
 set left [resistors $unit_length {
-    {VSS VSS} {TP1 FBP} {TP2 TP1} {GP TP2} {TM GP} {SUMP FBP} {S2 S1}
+    {VSS VSS} {TP1 FBP} {TP2 TP1} {GP TP2} {TM GP} {SUMP FBP} {S2 S1} {S2 S1} {S2 S1}
     {SUMN FBN} {GN TM} {TN2 GN} {TN1 TN2} {FBN TN1} {VSS VSS}
 } $left $base]
 set base [channel]
@@ -272,43 +276,64 @@ set base [channel]
 set output_source {w 8 l 1 nf 30}  ;# mp mult 30
 set tail {w 8 l 1 nf 3}            ;# mt mult 3
 set bias_diode {w 8 l 1 nf 2}      ;# mpb mult 2
-set detector_tail {w 8 l 1 nf 1}   ;# mt5 8/1
-set integrator_tail {w 2 l 1 nf 1} ;# mt4 2/1
+set nmos_feed {w 2 l 1 nf 1}       ;# mt4 2/1
 set left 0.0
 foreach {size drain} {
-    output_source OUTN  tail S1  tail S3  integrator_tail SC  bias_diode IB_TIA
-    detector_tail SH  tail S2  output_source OUTP
+    output_source OUTN  tail S1  tail S3  nmos_feed NB  bias_diode IB_TIA
+    tail S2  output_source OUTP
 } {
     set left [mos pfet_01v8_lvt [set $size] $left $base $drain IB_TIA VDD VDD]
 }
 set base [channel]
 
-# integrator pair as ABBA halves between dummies, then its mirror and the high-state detector
-set integrator_half {w 8 l 4 nf 2}   ;# mca and mcb 32/4, two cells each
-set mirror {w 2 l 16 nf 1}           ;# mcd and mcm 2/16
-set detector_sense {w 8 l 1 nf 8}    ;# mha 64/1
-set detector_lift {w 0.5 l 1 nf 1}   ;# mhb1 and mhb2 0.5/1
+# nmos integrator pair as ABBA halves between dummies, its mirror and the nmos bias
+set integrator_half {w 1 l 8 nf 1}   ;# mca and mcb 2/8, two cells each
+set mirror {w 2 l 4 nf 1}            ;# mcd and mcm 2/4
+set nmos_bias {w 4 l 2 nf 1}         ;# mnb and mnt 4/2
+set detector_tail {w 4 l 2 nf 4}     ;# mnh 16/2
 set left 0.0
 foreach {type size drain gate source body} {
-    pfet_01v8_lvt integrator_half VDD VDD VDD VDD
-    pfet_01v8_lvt integrator_half VR TM SC SC
-    pfet_01v8_lvt integrator_half CD VCM SC SC
-    pfet_01v8_lvt integrator_half CD VCM SC SC
-    pfet_01v8_lvt integrator_half VR TM SC SC
-    pfet_01v8_lvt integrator_half VDD VDD VDD VDD
-    nfet_01v8 mirror CD CD VSS VSS
-    nfet_01v8 mirror VR CD VSS VSS
-    pfet_01v8_lvt detector_lift X1 VCM SH SH
-    pfet_01v8_lvt detector_lift X2 VCM SH SH
-    pfet_01v8_lvt detector_sense VSS TM SH SH
+    nfet_01v8_lvt integrator_half VSS VSS VSS VSS
+    nfet_01v8_lvt integrator_half VR TM SC VSS
+    nfet_01v8_lvt integrator_half CD VCM SC VSS
+    nfet_01v8_lvt integrator_half CD VCM SC VSS
+    nfet_01v8_lvt integrator_half VR TM SC VSS
+    nfet_01v8_lvt integrator_half VSS VSS VSS VSS
+    pfet_01v8_lvt mirror CD CD VDD VDD
+    pfet_01v8_lvt mirror VR CD VDD VDD
+    nfet_01v8 nmos_bias NB NB VSS VSS
+    nfet_01v8 nmos_bias SC NB VSS VSS
+    nfet_01v8 detector_tail SH NB VSS VSS
 } {
     set left [mos $type [set $size] $left $base $drain $gate $source $body]
 }
 set base [channel]
 
-# input pair and replica as a common centroid of 10/1 units over two rows
+# high-state detector with its lift mirror, and the common-mode load of the first stage,
+# diode and cross-coupled devices alternating so that their mismatch stays small
+set detector_reference {w 8 l 1 nf 4} ;# mhb 32/1
+set detector_sense {w 0.5 l 1 nf 1}   ;# mha 0.5/1
+set lift {w 2 l 1 nf 1}               ;# mhd, mhp1 and mhp2 2/1
+set cm_load {w 2 l 2 nf 1}            ;# mxd and mxc 2/2
+set left 0.0
+foreach {type size drain gate source body} {
+    nfet_01v8_lvt detector_reference VDD VCM SH VSS
+    nfet_01v8_lvt detector_sense HD TM SH VSS
+    pfet_01v8_lvt lift HD HD VDD VDD
+    pfet_01v8_lvt lift X1 HD VDD VDD
+    pfet_01v8_lvt lift X2 HD VDD VDD
+    nfet_01v8 cm_load X1 X1 VSS VSS
+    nfet_01v8 cm_load X2 X1 VSS VSS
+    nfet_01v8 cm_load X1 X2 VSS VSS
+    nfet_01v8 cm_load X2 X2 VSS VSS
+} {
+    set left [mos $type [set $size] $left $base $drain $gate $source $body]
+}
+set base [channel]
+
+# input pair and replica as a common centroid of 40/0.5 units over two rows
 # every unit has a well of its own, tied to its own tail
-set pair_unit {w 5 l 1 nf 2}       ;# m1 and m2 four units, m3a and m3b two
+set pair_unit {w 20 l 0.5 nf 2}    ;# m1 and m2 four units, m3a and m3b two
 foreach order {
     {D M1 M2 M3A M3B M2 M1 D}
     {D M2 M1 M3B M3A M1 M2 D}

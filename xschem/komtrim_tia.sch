@@ -40,8 +40,10 @@ T {driver, small gate keeps the second pole
 high; lvt keeps x1 low enough hot for
 the input pair} 200 -600 0 0 0.2 0.2 {}
 T {driver, lvt like mn1} 1660 -600 0 0 0.2 0.2 {}
-T {one unit between the split tails
-lowers gm1 so the cm loop keeps up} 640 -1070 0 0 0.2 0.2 {}
+T {three units in parallel between the
+split tails: less degeneration keeps
+the summing nodes within 90 mv in a
+full-scale step} 640 -1070 0 0 0.2 0.2 {}
 T {nulling resistor, 4.4 kohm puts
 the zero near the second pole} 400 -890 0 0 0.2 0.2 {}
 T {nulling resistor} 1460 -890 0 0 0.2 0.2 {}
@@ -99,11 +101,11 @@ T {x1 diode} 1070 1510 0 0 0.2 0.2 {}
 T {same size as mxd1} 1290 1510 0 0 0.2 0.2 {}
 T {same size as mxd1} 1510 1510 0 0 0.2 0.2 {}
 T {x2 diode} 1730 1510 0 0 0.2 0.2 {}
-T {l=0.35 lowers the lvt threshold, so
-s1 sits 0.25 v below vdd at 1.42 v,
-ss, -40 c, and the tails keep 93 %
-of their current. w doubled for the
-same gate area} 250 -1090 0 0 0.2 0.2 {}
+T {l=0.5 lowers the lvt threshold, so
+s1 sits 0.19 v below vdd at 1.42 v,
+ss, -40 c, and the tails keep 88 %
+of their current. w=160 keeps gm1 ro1
+near 55 db of loop gain} 250 -1090 0 0 0.2 0.2 {}
 T {short lvt pair, as m1} 1490 -1060 0 0 0.2 0.2 {}
 N 0 -1300 1850 -1300 {}
 N 0 -400 1940 -400 {}
@@ -417,20 +419,20 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -1180 0 0 {name=MT3 L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -1000 0 1 {name=M1 L=0.35 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -1000 0 1 {name=M1 L=0.5 W=160 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -1000 0 0 {name=M2 L=0.35 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -1000 0 0 {name=M2 L=0.5 W=160 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 -1100 3 0 {name=RS1 L=19.15 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1000 0 0 {name=M3A L=0.35 W=40 nf=1 mult=1
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 -1100 3 0 {name=RS1 L=19.15 model=res_high_po_1p41 spiceprefix=X mult=3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1000 0 0 {name=M3A L=0.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -1000 0 1 {name=M3B L=0.35 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -1000 0 1 {name=M3B L=0.5 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
