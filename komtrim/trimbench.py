@@ -19,6 +19,9 @@ TRIM_VDD = 1.8
 CODES = (0, trim.MID_CODE, 255)
 # each code is held as long as a code of the dc sweep's staircase, after an edge of 200 ps
 EDGE_S = 200e-12
+# backward Euler at 1 us stretches the common-mode integrator's tail (about 0.3 us) past the
+# stillness bound at ff, 125 C, 1.62 V, so the step is held under that time constant
+STEP_S = 0.25e-6
 
 
 class AnalogTarget:
@@ -43,8 +46,8 @@ class AnalogTarget:
     def _simulate(self):
         """One transient through the three codes, each solved warm from the last.
 
-        Each code is held for SWEEP_STEP with steps of at most 1 us, as in the dc sweep, and read
-        at the end of its hold. A reading that still moves by more than the dc sweep's
+        Each code is held for SWEEP_STEP with steps of at most STEP_S and read at the end of its
+        hold. A reading that still moves by more than the dc sweep's
         SWEEP_STILL_V over the last third of its hold is refused.
         """
         self.runs += 1
@@ -58,7 +61,7 @@ class AnalogTarget:
                  f".param gtrim={self.gtrim} otrim={self.otrim}",
                  f"vcode code 0 pwl({' '.join(corners)})",
                  ".option method=gear maxord=1 trtol=1e9",
-                 ".control", "set num_threads=1", f"tran 1u {len(CODES) * SWEEP_STEP:g} 0 1u",
+                 ".control", "set num_threads=1", f"tran {STEP_S:g} {len(CODES) * SWEEP_STEP:g} 0 {STEP_S:g}",
                  "let vod = v(outp) - v(outn)"]
         for index, code in enumerate(CODES):
             end = (index + 1) * SWEEP_STEP

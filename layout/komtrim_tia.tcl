@@ -217,14 +217,38 @@ set left [mim 45 VR VSS $left $base]
 foreach {top_plate bottom_plate} {SUMP FBP SUMN FBN SUMP FBP SUMN FBN} {
     set left [mim 25 $top_plate $bottom_plate $left $base]
 }
-set left [mim 16 Z1 OUTN $left $base]
+set left [mim 18 Z1 OUTN $left $base]
 set base [channel]
 
 set left 0.0
 foreach {top_plate bottom_plate} {SUMN FBN SUMP FBP SUMN FBN SUMP FBP} {
     set left [mim 25 $top_plate $bottom_plate $left $base]
 }
-set left [mim 16 Z2 OUTP $left $base]
+set left [mim 18 Z2 OUTP $left $base]
+set base [channel]
+
+# nmos integrator pair as ABBA halves between dummies, its mirror and the nmos bias, next to the
+# reference strings that vr drives
+set integrator_half {w 1 l 8 nf 1}   ;# mca and mcb 2/8, two cells each
+set mirror {w 2 l 4 nf 1}            ;# mcd and mcm 2/4
+set nmos_bias {w 4 l 2 nf 1}         ;# mnb and mnt 4/2
+set detector_tail {w 4 l 2 nf 4}     ;# mnh 16/2
+set left 0.0
+foreach {type size drain gate source body} {
+    nfet_01v8_lvt integrator_half VSS VSS VSS VSS
+    nfet_01v8_lvt integrator_half VR TM SC VSS
+    nfet_01v8_lvt integrator_half CD VCM SC VSS
+    nfet_01v8_lvt integrator_half CD VCM SC VSS
+    nfet_01v8_lvt integrator_half VR TM SC VSS
+    nfet_01v8_lvt integrator_half VSS VSS VSS VSS
+    pfet_01v8_lvt mirror CD CD VDD VDD
+    pfet_01v8_lvt mirror VR CD VDD VDD
+    nfet_01v8 nmos_bias NB NB VSS VSS
+    nfet_01v8 nmos_bias SC NB VSS VSS
+    nfet_01v8 detector_tail SH NB VSS VSS
+} {
+    set left [mos $type [set $size] $left $base $drain $gate $source $body]
+}
 set base [channel]
 
 # triode sense and reference strings, mirrored about the row centre
@@ -261,13 +285,34 @@ foreach {type size drain gate source} {
     set left [mos $type [set $size] $left $base $drain $gate $source VSS]
 }
 
+# common-mode load of the first stage, diode and cross-coupled devices alternating so that their
+# mismatch stays small, and the high-state detector with its lift mirror, in the row of the loads
+# so that x1 and x2 span no extra row
+set detector_reference {w 8 l 1 nf 4} ;# mhb 32/1
+set detector_sense {w 0.5 l 1 nf 1}   ;# mha 0.5/1
+set lift {w 2 l 1 nf 1}               ;# mhd, mhp1 and mhp2 2/1
+set cm_load {w 2 l 2 nf 1}            ;# mxd and mxc 2/2
+foreach {type size drain gate source body} {
+    nfet_01v8 cm_load X1 X1 VSS VSS
+    nfet_01v8 cm_load X2 X1 VSS VSS
+    nfet_01v8 cm_load X1 X2 VSS VSS
+    nfet_01v8 cm_load X2 X2 VSS VSS
+    pfet_01v8_lvt lift X1 HD VDD VDD
+    pfet_01v8_lvt lift HD HD VDD VDD
+    pfet_01v8_lvt lift X2 HD VDD VDD
+    nfet_01v8_lvt detector_sense HD TM SH VSS
+    nfet_01v8_lvt detector_reference VDD VCM SH VSS
+} {
+    set left [mos $type [set $size] $left $base $drain $gate $source $body]
+}
+
 # nulling resistors
 set left [resistors 18 {{VSS VSS} {Z1 X1} {Z2 X2} {VSS VSS}} $left $base]
 
-# rf, tap string and rs1 (three units in parallel) as one row of units, mirrored about rs1
+# rf, tap string and rs1 (two units in parallel) as one row of units, mirrored about rs1
 set unit_length 19.15
 set left [resistors $unit_length {
-    {VSS VSS} {TP1 FBP} {TP2 TP1} {GP TP2} {TM GP} {SUMP FBP} {S2 S1} {S2 S1} {S2 S1}
+    {VSS VSS} {TP1 FBP} {TP2 TP1} {GP TP2} {TM GP} {SUMP FBP} {S2 S1} {S2 S1}
     {SUMN FBN} {GN TM} {TN2 GN} {TN1 TN2} {FBN TN1} {VSS VSS}
 } $left $base]
 set base [channel]
@@ -286,54 +331,9 @@ foreach {size drain} {
 }
 set base [channel]
 
-# nmos integrator pair as ABBA halves between dummies, its mirror and the nmos bias
-set integrator_half {w 1 l 8 nf 1}   ;# mca and mcb 2/8, two cells each
-set mirror {w 2 l 4 nf 1}            ;# mcd and mcm 2/4
-set nmos_bias {w 4 l 2 nf 1}         ;# mnb and mnt 4/2
-set detector_tail {w 4 l 2 nf 4}     ;# mnh 16/2
-set left 0.0
-foreach {type size drain gate source body} {
-    nfet_01v8_lvt integrator_half VSS VSS VSS VSS
-    nfet_01v8_lvt integrator_half VR TM SC VSS
-    nfet_01v8_lvt integrator_half CD VCM SC VSS
-    nfet_01v8_lvt integrator_half CD VCM SC VSS
-    nfet_01v8_lvt integrator_half VR TM SC VSS
-    nfet_01v8_lvt integrator_half VSS VSS VSS VSS
-    pfet_01v8_lvt mirror CD CD VDD VDD
-    pfet_01v8_lvt mirror VR CD VDD VDD
-    nfet_01v8 nmos_bias NB NB VSS VSS
-    nfet_01v8 nmos_bias SC NB VSS VSS
-    nfet_01v8 detector_tail SH NB VSS VSS
-} {
-    set left [mos $type [set $size] $left $base $drain $gate $source $body]
-}
-set base [channel]
-
-# high-state detector with its lift mirror, and the common-mode load of the first stage,
-# diode and cross-coupled devices alternating so that their mismatch stays small
-set detector_reference {w 8 l 1 nf 4} ;# mhb 32/1
-set detector_sense {w 0.5 l 1 nf 1}   ;# mha 0.5/1
-set lift {w 2 l 1 nf 1}               ;# mhd, mhp1 and mhp2 2/1
-set cm_load {w 2 l 2 nf 1}            ;# mxd and mxc 2/2
-set left 0.0
-foreach {type size drain gate source body} {
-    nfet_01v8_lvt detector_reference VDD VCM SH VSS
-    nfet_01v8_lvt detector_sense HD TM SH VSS
-    pfet_01v8_lvt lift HD HD VDD VDD
-    pfet_01v8_lvt lift X1 HD VDD VDD
-    pfet_01v8_lvt lift X2 HD VDD VDD
-    nfet_01v8 cm_load X1 X1 VSS VSS
-    nfet_01v8 cm_load X2 X1 VSS VSS
-    nfet_01v8 cm_load X1 X2 VSS VSS
-    nfet_01v8 cm_load X2 X2 VSS VSS
-} {
-    set left [mos $type [set $size] $left $base $drain $gate $source $body]
-}
-set base [channel]
-
-# input pair and replica as a common centroid of 40/0.5 units over two rows
+# input pair and replica as a common centroid of 40/0.75 units over two rows
 # every unit has a well of its own, tied to its own tail
-set pair_unit {w 20 l 0.5 nf 2}    ;# m1 and m2 four units, m3a and m3b two
+set pair_unit {w 20 l 0.75 nf 2}   ;# m1 and m2 four units, m3a and m3b two
 foreach order {
     {D M1 M2 M3A M3B M2 M1 D}
     {D M2 M1 M3B M3A M1 M2 D}

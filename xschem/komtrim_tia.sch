@@ -40,14 +40,15 @@ T {driver, small gate keeps the second pole
 high; lvt keeps x1 low enough hot for
 the input pair} 200 -600 0 0 0.2 0.2 {}
 T {driver, lvt like mn1} 1660 -600 0 0 0.2 0.2 {}
-T {three units in parallel between the
+T {two units in parallel between the
 split tails: less degeneration keeps
 the summing nodes within 90 mv in a
 full-scale step} 640 -1070 0 0 0.2 0.2 {}
 T {nulling resistor, 4.4 kohm puts
 the zero near the second pole} 400 -890 0 0 0.2 0.2 {}
 T {nulling resistor} 1460 -890 0 0 0.2 0.2 {}
-T {miller cap, 0.53 pf} 200 -890 0 0 0.2 0.2 {}
+T {miller cap, 0.67 pf, sized for the
+differential margin at ff_cold} 200 -890 0 0 0.2 0.2 {}
 T {miller cap} 1690 -890 0 0 0.2 0.2 {}
 T {tap string, the sense gates at
 3/8 and 5/8 see a quarter of vod} 580 60 0 0 0.2 0.2 {}
@@ -101,11 +102,11 @@ T {x1 diode} 1070 1510 0 0 0.2 0.2 {}
 T {same size as mxd1} 1290 1510 0 0 0.2 0.2 {}
 T {same size as mxd1} 1510 1510 0 0 0.2 0.2 {}
 T {x2 diode} 1730 1510 0 0 0.2 0.2 {}
-T {l=0.5 lowers the lvt threshold, so
-s1 sits 0.19 v below vdd at 1.42 v,
-ss, -40 c, and the tails keep 88 %
-of their current. w=160 keeps gm1 ro1
-near 55 db of loop gain} 250 -1090 0 0 0.2 0.2 {}
+T {l=0.75 lowers the lvt threshold, so
+s1 sits 0.14 v below vdd at 1.42 v,
+ss, -40 c, and the tails keep 80 % of
+their current. shorter costs gm1 ro1,
+and the gain at ff, 125 c, 1.62 v} 250 -1090 0 0 0.2 0.2 {}
 T {short lvt pair, as m1} 1490 -1060 0 0 0.2 0.2 {}
 N 0 -1300 1850 -1300 {}
 N 0 -400 1940 -400 {}
@@ -419,20 +420,20 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -1180 0 0 {name=MT3 L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -1000 0 1 {name=M1 L=0.5 W=160 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -1000 0 1 {name=M1 L=0.75 W=160 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -1000 0 0 {name=M2 L=0.5 W=160 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -1000 0 0 {name=M2 L=0.75 W=160 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 -1100 3 0 {name=RS1 L=19.15 model=res_high_po_1p41 spiceprefix=X mult=3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1000 0 0 {name=M3A L=0.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 -1100 3 0 {name=RS1 L=19.15 model=res_high_po_1p41 spiceprefix=X mult=2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -1000 0 0 {name=M3A L=0.75 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -1000 0 1 {name=M3B L=0.5 W=80 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -1000 0 1 {name=M3B L=0.75 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -504,8 +505,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1830 -640 0 0 {name=MN2 L=0.5 W=30 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -920 1 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -920 3 0 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -920 1 0 {name=CC1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -920 3 0 {name=CC2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_1p41.sym} 500 -920 1 1 {name=RZ1 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1500 -920 3 0 {name=RZ2 L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 240 -40 0 1 {name=RF1 L=19.15 model=res_high_po_1p41 spiceprefix=X mult=1}

@@ -8,8 +8,11 @@ latches at the falling edge. One LSB is 4.6875 mV differential, and Vod = (code 
 
 The full-scale current and the feedback resistors are built from one res_high_po unit, so the
 gain is a resistor ratio and tracks over process and temperature. The output common mode is held
-by triode-region nfet_03v3_nvt devices ratioed against reference devices, whose gate a slow
-integrator moves until the midpoint of the output tap string equals VCM. Gain (GTRIM,
+by triode-region nfet_03v3_nvt devices ratioed against reference devices, whose gate an
+integrator moves until the midpoint of the output tap string equals VCM. A diode and
+cross-coupled load on the first-stage outputs is low in common mode only, so the integral path
+crosses under the triode path below the first stage's common-mode pole and the common-mode loop
+keeps its phase far from -180 deg at every gain above 0 dB. Gain (GTRIM,
 5 bits, 0.25 % steps) and offset (OTRIM, sign and 5 bits, 0.5 LSB steps) are static trim pins,
 set by the production trim procedure in `komtrim/trim.py`.
 
@@ -20,7 +23,7 @@ set by the production trim procedure in `komtrim/trim.py`.
  VREF --> [opamp + vcmref: 3-unit string, tap at 2 units] --VCM 0.9 V--> [tia: CMFB integrator and high-state detector]
  D[7:0], CLK, RST_N --> [logic: code register, 4:15 thermometer decoder] --T[14:0], B[3:0]--> [19 swdrv latches]
  [swdrv] --> [array: 15 x 16, 8, 4, 2, 1 unit cells] and [otrim] sink from SUMP, SUMN
- SUMP, SUMN --> [tia: two-stage Miller OTA, lvt PMOS pair, Rf = 1 unit, triode CMFB with integrator] --> OUTP, OUTN
+ SUMP, SUMN --> [tia: two-stage Miller OTA, lvt PMOS pair, Rf = 1 unit, triode CMFB with integrator, cm load on X1, X2] --> OUTP, OUTN
 ```
 
 ## Results
@@ -154,7 +157,7 @@ signoff must be on the machine). The other commands make the records that are to
 | dcsweep | `benches/dcsweep.sp` | komtrim_analog, CLK low, the code stepped every 3 us and solved warm (see doc/notes/dc_sweep_cold_start.md) | span_v, dnl_max_lsb, inl_max_lsb, vocm_min_v, vocm_max_v, offset_lsb |
 | step | `benches/step.sp` | komtrim, 4 MHz, 0 to 255 and back | settle_ns, sum_dip_mv, early_mv, glitch_mv |
 | carry | `benches/carry.sp` | komtrim, 4 MHz, from the operating point at code 126 through 127, 128, 129, 128 and 127 | carry_glitch_mv, carry_glitch_mvns |
-| loop | `benches/loop.sp` | komtrim_analog, codes 0, 128, 255, Tian's double injection | pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, ugf_ratio |
+| loop | `benches/loop.sp` | komtrim_analog, codes 0, 128, 255, Tian's double injection | pm_dm_deg, pm_cm_deg, ugf_dm_mhz, ugf_cm_mhz, ugf_ratio, cm_phase_floor_deg |
 | vi_loop | `benches/vi_loop.sp` | v2i, vcmref, both op-amps, bias | pm_deg (each loop), iref_ua, vcm_v |
 | startup | `benches/startup.sp` | komtrim_analog, VDD ramp, CLK held high, RST_N low until after the ramp | startup_us, reset_vod_v |
 | idd | `benches/idd.sp` | komtrim, code 255, clock running | idd_ma |
@@ -186,8 +189,11 @@ vocm_mismatch_low and vocm_mismatch_high (Voc over the 8 mismatch samples at tt)
 (the span of the model fitted at each corner, within the limits of function_span) and
 lowsupply_vocm_low, lowsupply_vocm_high and lowsupply_vod_shift (started from rest at VDD 1.42 and
 1.62 V, Voc within 0.9 V +- 25 mV and Vod at 1.42 V within 1 LSB of its value at 1.62 V, at every
-corner). The row carry_glitch holds the one-LSB step at the major carry (127 to 128 and back), less
-the plain one-LSB step in the same direction, to 0.5 LSB at every corner (doc/notes/carry_glitch.md).
+corner). The row cm_phase_floor holds the least distance of the common-mode return ratio's phase
+from +-180 deg, modulo 360, wherever its gain is above 0 dB, to 30 deg at every corner, code and
+trim extreme of the loop bench (doc/notes/tia_cm_pole_pair.md). The row carry_glitch holds the
+one-LSB step at the major carry (127 to 128 and back), less the plain one-LSB step in the same
+direction, to 0.5 LSB at every corner (doc/notes/carry_glitch.md).
 
 glitch_mv is the largest move of Vod against the direction of a full-scale step after the
 applying CLK edge, the worse of the two steps (doc/notes/step_glitch.md). The noise figures come
@@ -222,7 +228,9 @@ tap string) is drawn by one Magic script, `layout/komtrim_tia.tcl`, from the kit
 generators. `make all` runs it into `build/layout/komtrim_tia.gds`, and
 `doc/komtrim_tia_layout.png` (written by `tools/layout_png.py`) shows it. The input pair is a
 common centroid with dummies, the triode sense and reference strings share one mirrored row, and
-Rf, RS1 and the tap string are one interdigitated row of identical res_high_po_1p41 units.
+Rf, RS1 and the tap string are one interdigitated row of identical res_high_po_1p41 units. The
+integrator capacitor comes first in its row, so that the integrator output VR meets no output
+net (doc/notes/tia_cm_pole_pair.md).
 `signoff/komtrim_tia.toml` judges its DRC, LVS and extraction and the loops of the core alone,
 and `signoff/komtrim.toml` simulates every bench of the whole DAC with the extracted core in place
 of the schematic. doc/notes/tia_layout.md gives its placement and sign-off figures.

@@ -29,3 +29,13 @@ the last microsecond.
 
 The figures before come from the CI run at 781305f; those after from the same reading deck run
 alone with the change, and from `signoff sim signoff/komtrim.toml trim --corner ss_hot -j 4`.
+
+## Steps under the integrator's time constant
+
+The core at cb23c95 settles its common mode after a code change with a tail of about 0.3 us, which
+moves Vod a little at full scale. Backward Euler at 1 us stretches that tail, and the trim bench
+refused its reading at ff, 125 C, 1.62 V (Vod at code 255 still moving by 0.0118 LSB) in the
+`make signoff` run at cb23c95. The same reading deck with a plain transient of 10 ns steps moved
+by 0.8 uV over its last 0.5 us. The bench now caps its steps at 0.25 us (STEP_S). The reading deck
+run again in ngspice moved by 57, 33 and 15 uV over the last microsecond with steps of 1, 0.5 and
+0.25 us (0.0121, 0.0070 and 0.0032 LSB), and took 14.1, 12.8 and 18.7 s, three decks run at once.
