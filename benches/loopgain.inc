@@ -4,7 +4,7 @@
 
 * every ac analysis solves the operating point again from a cold start, where Newton, gmin and
 * source stepping mostly fail before a pseudo-transient finds it, so the pseudo-transient goes first.
-* It runs 40 us, because the common-mode integrator settles its last millivolt in tens of us.
+* It runs 40 us, since after 10 us the common-mode integrator is still half a millivolt away.
 .option klu
 
 izp 0 xdut.fbp dc 0 ac 0

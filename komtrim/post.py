@@ -189,7 +189,10 @@ def carry(folder):
 def _recovery(table, edge):
     time = table[next(iter(table))]
     outp, outn = column(table, "outp"), column(table, "outn")
+    # the window runs to the last sample, and edge + (end - edge) can round one ulp past it
     window = time[-1] - edge
+    while edge + window > time[-1]:
+        window = np.nextafter(window, 0.0)
     vod, final_vod = measure.settling_time(time, outp - outn, edge, window, tolerance=LSB_V / 2)
     voc, final_voc = measure.settling_time(time, (outp + outn) / 2, edge, window, tolerance=VOC_BAND_V)
     return max(vod, voc), final_vod, final_voc

@@ -448,3 +448,18 @@ def test_carry_missing_or_garbled(tmp_path, capsys):
     (tmp_path / "carry.txt").write_text("\n".join(text[:9000] + [text[9000].replace("e", "x", 1)] + text[9001:]) + "\n")
     assert post.main(["carry", str(tmp_path)]) == 1
     assert "carry" in capsys.readouterr().err
+
+
+def test_recovery_window_ends_on_the_last_sample():
+    # a start-up run whose 90 % crossing and end made edge + (end - edge) round past the end
+    edge, end = 8.999999999777779e-07, 1.5e-05
+    assert edge + (end - edge) > end
+    time = np.linspace(0.0, end, 3001)
+    decay = np.where(time > edge, np.exp(-(time - edge) / 1e-6), 1.0)
+    outp = 0.9 - 0.295 + 0.025 * decay
+    outn = 0.9 + 0.295 - 0.025 * decay
+    table = {"time": time, "v(outp)": outp, "v(outn)": outn}
+    settle, vod, voc = post._recovery(table, edge)
+    assert settle == pytest.approx(1e-6 * np.log(0.05 / (LSB_V / 2)), rel=2e-3)
+    assert vod == pytest.approx(-0.59, abs=1e-6)
+    assert voc == pytest.approx(0.9, abs=1e-9)
