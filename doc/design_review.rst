@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 from kit parameters. A second reading of the plan added cases R1 to R5, the work on corners and
 mismatch added C1 to C5, and the changed core was reviewed again (T1 to T4). The sweep of the trim
 procedure on the model found M1, and a reviewer with no part in the model, the trim change, the
-logic bench and the flow found M2 to M7. Each finding below gives the failing case, its severity,
+logic bench and the flow found M2 to M7. A reading of the drawn core's loop files and of the plan
+for the drawn macro found D1 to D3. Each finding below gives the failing case, its severity,
 the fix, and the bench or row that covers it. The status column says what the last recorded run
 showed. Every figure is from the schematic at the typical corner unless the row says otherwise.
 
@@ -239,15 +240,16 @@ showed. Every figure is from the schematic at the typical corner unless the row 
        integrator headroom in the tia, which three attempts did not reach
        (doc/notes/startup_ss_cold.md).
      - startup at ss_cold
-     - Open and listed in signoff/pending: 10.04 us at 013d3b9 on the extracted core.
+     - Fixed by D2. startup 5.24 us at most (ss_hot, 1 us ramp) and 0 on the 1 ms ramp at every
+       corner in the clean-clone CI run at e2dae4a.
    * - T2
      - Common-mode phase margin at ss_cold is 56.5 deg on the schematic (least over the trims),
        2.8 deg of which the integrator costs.
      - moderate
      - VG wiring kept short in the layout (doc/notes/tia_cm_margin.md); the row holds.
      - loop, core_loop at ss_cold
-     - core_pm_cm 56.3 deg and pm_cm 57.9 deg (GTRIM 16, OTRIM 0) at ss_cold on the extracted
-       core.
+     - Superseded by D1, which moved the integral path's crossing. pm_cm 67.2 deg and
+       core_pm_cm 65.5 deg at ss_cold in the clean-clone CI run at e2dae4a.
    * - T3
      - The reasons beside MT4 and MT5 give 2.5 uA and 10 uA, but at ss_cold and 1.62 V they
        run in triode at 1.17 uA and 5.6 uA.
@@ -255,12 +257,14 @@ showed. Every figure is from the schematic at the typical corner unless the row 
      - The reasons beside MT4 and MT5 give their ss_cold currents too. The detector still works
        there.
      - highstart at ss_cold
-     - Open with T1. highstart 1.85 us at ss_cold at c87cc13.
+     - Fixed by D2: MT5 is gone and MT4 feeds the NMOS bias of the integrator and the detector.
    * - T4
      - The detector is not wholly off in normal swing: MHB1 and MHB2 carry 58 to 230 nA each,
        common to both sides.
      - minor
-     - None needed: a 25 % mismatch of that current refers to about 0.2 mV at the input.
+     - None needed: a 25 % mismatch of that current refers to about 0.2 mV at the input. Since
+       D2 the NMOS detector leaks through MHA, about 0.1 to 0.3 uA in operating points of the
+       schematic core, mirrored into both sides.
      - trim (offset rows over mismatch)
      - Estimate, not simulated.
    * - M1
@@ -322,3 +326,41 @@ showed. Every figure is from the schematic at the typical corner unless the row 
      - A sample without figures is listed as a miss with the last line of its log.
      - tests/test_trim_record.py
      - Passes.
+   * - D1
+     - The common-mode loop is conditionally stable at every corner. After a peak at 3.5 to
+       7 kHz its phase runs within 0.0 to 2.5 deg of +-180 deg while its gain is 50 to 95 dB,
+       and at code 128 at tt and ss_hot the phase rises through the peak, a pole pair on the
+       right half plane of the return ratio. pm_cm at the crossover (57.6 to 72.6 deg) does not
+       show it.
+     - serious
+     - Two causes, each found by a run (doc/notes/tia_cm_pole_pair.md): 13.3 fF of wiring from
+       OUTN to the integrator output VR closes a positive loop inside the core, and the integral
+       path crosses under the triode path only near 500 kHz, far above the 4.5 kHz pole of the
+       first-stage outputs. A diode and cross-coupled load on X1 and X2 that is low in common
+       mode only, and VR drawn away from every output net (doc/notes/tia_cm_loop.md).
+     - loop (row cm_phase_floor at 30 deg, pm_cm), core_loop (core_pm_cm)
+     - cm_phase_floor 59.2 deg at least (ss_hot_rlow, GTRIM 31, OTRIM -31), pm_cm 58.3 deg and
+       core_pm_cm 64.5 deg at least, in the clean-clone CI run at e2dae4a on the extracted core.
+       pm_cm at ss_hot_rlow stays under the 60 deg aimed at.
+   * - D2
+     - At ss, -40 C the integrator tail MT4 carries 1.17 of its 2.5 uA at 1.62 V and the
+       first-stage tails collapse below 1.47 V, so start-up on the 1 ms ramp misses (10.04 us)
+       and the core cannot hold its outputs at the low end of that ramp.
+     - serious
+     - NMOS-input integrator and detector fed from an NMOS bias, and the input pair at
+       160/0.5, whose lower threshold leaves the tails 0.19 V of V_SD at 1.42 V
+       (doc/notes/tia_cm_loop.md).
+     - lowsupply (rows lowsupply_vocm_low, lowsupply_vocm_high, lowsupply_vod_shift), startup
+     - lowsupply: Voc 0.8961 to 0.9005 V and a Vod shift of 0.645 LSB at most (ss_cold); the
+       tails keep 79 to 81 % of their current at 1.42 V, ss, -40 C; startup met at every corner
+       (CI run at e2dae4a).
+   * - D3
+     - DVS steps are one LSB, and the transient at the major carry (127 to 128, where the four
+       binary bits and one segment swap) was never measured.
+     - moderate
+     - Bench carry: the carry step less the plain one-LSB step in the same direction, aligned
+       at their applying edges, with 10 ps steps for 5 ns after each edge; its measure has its
+       own tests (doc/notes/carry_glitch.md).
+     - carry (row carry_glitch at 0.5 LSB)
+     - carry_glitch 0.430 mV at most (ff_cold), 3.2 to 4.5 mV ns of area (CI run at e2dae4a).
+

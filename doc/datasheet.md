@@ -22,7 +22,7 @@ offset trims are static pins, set once by the production trim procedure.
  VREF --> [opamp + vcmref: 3-unit string, tap at 2 units] --VCM 0.9 V--> [tia: triode CMFB reference]
  D[7:0], CLK, RST_N --> [logic: code register, 4:15 thermometer decoder] --T[14:0], B[3:0]--> [19 switch-driver latches]
  [latches] --> [array: 15 x 16, 8, 4, 2, 1 unit cells] and [offset trim] sink from SUMP, SUMN
- SUMP, SUMN --> [tia: two-stage Miller OTA, Rf, Cf, triode CMFB with integrator] --> OUTP, OUTN
+ SUMP, SUMN --> [tia: two-stage Miller OTA, Rf, Cf, triode CMFB with integrator, cm load on X1, X2] --> OUTP, OUTN
 ```
 
 ## Pins
@@ -58,7 +58,7 @@ whatever CLK does.
 
 ## Electrical characteristics
 
-Every figure of the table comes from the clean-clone CI run at 2570a6b (37.4 minutes on 8 cores,
+Every figure of the table comes from the clean-clone CI run at e2dae4a (43.3 minutes on 8 cores,
 with an empty HOME): one whole `signoff run signoff/komtrim.toml`, with every analog leaf cell as
 transistors, the core (tia) drawn and extracted (Magic, capacitance only), the other leaves as
 schematics with estimated wire loads and the logic as kit cells, and one whole `signoff run
@@ -72,47 +72,52 @@ results-tables`) writes the table from the run's reports.
 
 | row | about | limit | tt | worst, where | view | status |
 |---|---|---|---|---|---|---|
-| function_tt | Untrimmed span, code 0 to 255, typical | 1.1714 to 1.2192 V | 1.19088 V | 1.19088 V (tt) | transistors, extracted core | met |
-| function_span | Untrimmed span within the gain trim's reach | 1.1594 to 1.2312 V | 1.19088 V | 1.18818 V (ss_hot_rlow) | transistors, extracted core | met |
-| dnl | abs DNL, every code | at most 0.5 LSB | 1.97e-04 LSB | 6.02e-04 LSB (ss_hot_rlow) | transistors, extracted core | met |
-| inl | abs INL, every code | at most 1 LSB | 0.00452097 LSB | 0.0127471 LSB (ss_hot_rlow) | transistors, extracted core | met |
-| dnl_mismatch | abs DNL over the mismatch run | at most 0.5 LSB | 0.109904 LSB | 0.109904 LSB (tt sample 5) | transistors, extracted core | met |
-| inl_mismatch | abs INL over the mismatch run | at most 1 LSB | 0.162711 LSB | 0.162711 LSB (tt sample 6) | transistors, extracted core | met |
-| vocm_low | Lowest output common mode over all codes and trim extremes | at least 0.875 V | 0.898345 V | 0.8978 V (ss_hot gtrim=0 otrim=-31) | transistors, extracted core | met |
-| vocm_high | Highest output common mode over all codes and trim extremes | at most 0.925 V | 0.898507 V | 0.898739 V (ff_cold gtrim=31 otrim=-31) | transistors, extracted core | met |
-| settle | Full-scale step settling to 0.5 LSB, 2 pF per output | at most 250 ns | 152.587 ns | 204.346 ns (ss_hot) | transistors, extracted core | met |
-| settle_fast | Full-scale step settling, typical | at most 120 ns | 152.587 ns | 152.587 ns (tt) | transistors, extracted core | missed (stretch) |
-| pm_dm | Differential loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 89.5692 deg | 86.5632 deg (ss_hot_rlow gtrim=0 otrim=-31) | transistors, extracted core | met |
-| pm_cm | Common-mode loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 71.9368 deg | 57.6179 deg (ss_cold gtrim=0 otrim=0) | transistors, extracted core | met |
-| ugf_ratio | Common-mode over differential loop unity-gain frequency | at least 1 | 0.0825966 | 0.0711016 (ff_cold) | transistors, extracted core | missed (stretch) |
+| function_tt | Untrimmed span, code 0 to 255, typical | 1.1714 to 1.2192 V | 1.18896 V | 1.18896 V (tt) | transistors, extracted core | met |
+| function_span | Untrimmed span within the gain trim's reach | 1.1594 to 1.2312 V | 1.18896 V | 1.18599 V (ss_hot_rlow) | transistors, extracted core | met |
+| dnl | abs DNL, every code | at most 0.5 LSB | 2.97e-04 LSB | 8.14e-04 LSB (ss_hot_rlow) | transistors, extracted core | met |
+| inl | abs INL, every code | at most 1 LSB | 0.0068059 LSB | 0.0172702 LSB (ss_hot_rlow) | transistors, extracted core | met |
+| dnl_mismatch | abs DNL over the mismatch run | at most 0.5 LSB | 0.10989 LSB | 0.10989 LSB (tt sample 5) | transistors, extracted core | met |
+| inl_mismatch | abs INL over the mismatch run | at most 1 LSB | 0.165028 LSB | 0.165028 LSB (tt sample 6) | transistors, extracted core | met |
+| vocm_low | Lowest output common mode over all codes and trim extremes | at least 0.875 V | 0.901121 V | 0.897674 V (ss_cold gtrim=31 otrim=-31) | transistors, extracted core | met |
+| vocm_high | Highest output common mode over all codes and trim extremes | at most 0.925 V | 0.90132 V | 0.902501 V (ff_cold gtrim=31 otrim=0) | transistors, extracted core | met |
+| settle | Full-scale step settling to 0.5 LSB, 2 pF per output | at most 250 ns | 151.245 ns | 202.821 ns (ss_hot) | transistors, extracted core | met |
+| settle_fast | Full-scale step settling, typical | at most 120 ns | 151.245 ns | 151.245 ns (tt) | transistors, extracted core | missed (stretch) |
+| pm_dm | Differential loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 70.9058 deg | 62.7432 deg (ff_cold gtrim=31 otrim=0) | transistors, extracted core | met |
+| pm_cm | Common-mode loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 71.0377 deg | 58.2643 deg (ss_hot_rlow gtrim=31 otrim=-31) | transistors, extracted core | met |
+| ugf_ratio | Common-mode over differential loop unity-gain frequency | at least 1 | 0.0349326 | 0.0314428 (ff_cold) | transistors, extracted core | missed (stretch) |
 | pm_v2i | Phase margin of each reference op-amp loop | at least 55 deg | 77.5473 deg | 69.551 deg (ss_cold) | transistors, extracted core | met |
-| startup | Start-up of the analog part after VDD reaches 90 %, 1 us and 1 ms ramps | at most 10 us | 3.66155 us | 10.0439 us (ss_cold ramp_us=1000) | transistors, extracted core | missed, pending |
-| offset_trimmed | Mid-code offset after trim over the mismatch run | -0.5 to 0.5 LSB | -0.246269 LSB | -0.246269 LSB (tt sample 15) | transistors, extracted core | met |
-| offset_untrimmed | Mid-code offset before trim over the mismatch run | reported | -1.58341 LSB | -1.58341 LSB (tt sample 14) | transistors, extracted core | measured (stretch) |
-| gain_error | Gain error after trim at 27 C and 1.8 V, across supply and temperature | -1 to 1 % | -0.336238 % | -0.489512 % (ff_cold temp=125 vdd=1.62) | transistors, extracted core | met |
-| idd | Supply current at full-scale code | at most 1.5 mA | 0.82511 mA | 0.82511 mA (tt) | transistors, extracted core | met |
-| model_agreement | Verilog-A model against transistors, static output at 17 codes | at most 0.25 LSB | 0.00164267 LSB | 0.003712 LSB (ss_hot) | model and transistors | met |
+| startup | Start-up of the analog part after VDD reaches 90 %, 1 us and 1 ms ramps | at most 10 us | 3.92831 us | 5.23702 us (ss_hot ramp_us=1) | transistors, extracted core | met |
+| offset_trimmed | Mid-code offset after trim over the mismatch run | -0.5 to 0.5 LSB | -0.236197 LSB | -0.236197 LSB (tt sample 11) | transistors, extracted core | met |
+| offset_untrimmed | Mid-code offset before trim over the mismatch run | reported | 1.371 LSB | 1.371 LSB (tt sample 15) | transistors, extracted core | measured (stretch) |
+| gain_error | Gain error after trim at 27 C and 1.8 V, across supply and temperature | -1 to 1 % | -0.307058 % | -0.700746 % (ff_cold temp=125 vdd=1.62) | transistors, extracted core | met |
+| idd | Supply current at full-scale code | at most 1.5 mA | 0.833363 mA | 0.833363 mA (tt) | transistors, extracted core | met |
+| model_agreement | Verilog-A model against transistors, static output at 17 codes | at most 0.25 LSB | 0.00661333 LSB | 0.008832 LSB (ss_hot) | model and transistors | met |
 | logic_bench | Self-checking logic bench, failed checks | at most 0 | 0 | 0 (tt) | RTL and cell netlist | met |
 | logic_reset | Unknown outputs after reset | at most 0 | 0 | 0 (tt) | RTL and cell netlist | met |
 | flow_setup | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 47.3075 ns | 47.3075 ns (tt) | OpenROAD flow | met |
 | flow_hold | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.2053 ns | 0.2053 ns (tt) | OpenROAD flow | met |
 | flow_route | Violations after detailed routing | at most 0 | 0 | 0 (tt) | OpenROAD flow | met |
-| latch_hold | Largest move of a settled Vod between the CLK edge that registers a code and the edge that applies it | at most 2.34375 mV | 0.00709009 mV | 0.00752777 mV (ss_hot) | transistors, extracted core | met |
-| sum_excursion | Summing-node excursion during a full-scale step | at most 100 mV | 83.877 mV | 98.5701 mV (ss_hot_rlow) | transistors, extracted core | met |
-| vocm_mismatch_low | Lowest output common mode over the 256-code sweep, each mismatch sample | at least 0.875 V | 0.89234 V | 0.89234 V (tt sample 3) | transistors, extracted core | met |
-| vocm_mismatch_high | Highest output common mode over the 256-code sweep, each mismatch sample | at most 0.925 V | 0.905364 V | 0.905364 V (tt sample 6) | transistors, extracted core | met |
-| gain_error_rlow | Gain error after trim at 27 C and 1.8 V, slow transistors with low resistors, across supply and temperature | -1 to 1 % |  | 0.111209 % (ss_hot_rlow temp=-40 vdd=1.98) | transistors, extracted core | met |
-| highstart | Recovery of the analog part from both outputs at VDD, code 128 | at most 10 us | 1.66155 us | 2.27886 us (ss_hot) | transistors, extracted core | met |
-| power_up_code | Vod after power-up with CLK held high and RST_N low during the ramp | at most -0.55 V | -0.59544 V | -0.594092 V (ss_hot_rlow ramp_us=1) | transistors, extracted core | met |
-| highop | Output common mode of the operating point of the analog part at code 128, solved from both outputs nodeset to 1.4 V | 0.875 to 0.925 V | 0.898427 V | 0.897897 V (ss_hot) | transistors, extracted core | met |
-| model_agreement_bits | Verilog-A model against transistors, static output at the codes of single bits (1, 2, 4, ..., 64) | at most 0.25 LSB | 0.00405333 LSB | 0.005184 LSB (ss_hot) | model and transistors | met |
-| model_span | Span of the Verilog-A model with the parameters that the block runs at the corner give | 1.1594 to 1.2312 V | 1.19089 V | 1.18821 V (ss_hot_rlow) | model, from block runs | met |
-| output_noise | Differential output noise at code 128, 10 Hz to 1 GHz, from .noise at the static operating point with CLK low | at most 0.1 LSB | 0.0661335 LSB | 0.0710304 LSB (ss_hot) | transistors, extracted core, .noise estimate | met |
-| core_pm_dm | Phase margin of the differential loop of the core alone, extracted | at least 55 deg | 91.0468 deg | 86.6074 deg (ss_cold) | extracted core alone | met |
-| core_pm_cm | Phase margin of the common-mode loop of the core alone, extracted | at least 55 deg | 71.7476 deg | 56.2858 deg (ss_cold) | extracted core alone | met |
+| latch_hold | Largest move of a settled Vod between the CLK edge that registers a code and the edge that applies it | at most 2.34375 mV | 0.00653626 mV | 0.00686763 mV (ss_hot) | transistors, extracted core | met |
+| sum_excursion | Summing-node excursion during a full-scale step | at most 100 mV | 75.6107 mV | 88.0623 mV (ss_hot_rlow) | transistors, extracted core | met |
+| vocm_mismatch_low | Lowest output common mode over the 256-code sweep, each mismatch sample | at least 0.875 V | 0.894402 V | 0.894402 V (tt sample 1) | transistors, extracted core | met |
+| vocm_mismatch_high | Highest output common mode over the 256-code sweep, each mismatch sample | at most 0.925 V | 0.911171 V | 0.911171 V (tt sample 5) | transistors, extracted core | met |
+| gain_error_rlow | Gain error after trim at 27 C and 1.8 V, slow transistors with low resistors, across supply and temperature | -1 to 1 % |  | -0.291455 % (ss_hot_rlow temp=125 vdd=1.62) | transistors, extracted core | met |
+| highstart | Recovery of the analog part from both outputs at VDD, code 128 | at most 10 us | 1.38699 us | 1.73463 us (ss_hot) | transistors, extracted core | met |
+| power_up_code | Vod after power-up with CLK held high and RST_N low during the ramp | at most -0.55 V | -0.594478 V | -0.592995 V (ss_hot_rlow ramp_us=1) | transistors, extracted core | met |
+| highop | Output common mode of the operating point of the analog part at code 128, solved from both outputs nodeset to 1.4 V | 0.875 to 0.925 V | 0.901205 V | 0.902366 V (ff_cold) | transistors, extracted core | met |
+| model_agreement_bits | Verilog-A model against transistors, static output at the codes of single bits (1, 2, 4, ..., 64) | at most 0.25 LSB | 0.020992 LSB | 0.020992 LSB (tt) | model and transistors | met |
+| model_span | Span of the Verilog-A model with the parameters that the block runs at the corner give | 1.1594 to 1.2312 V | 1.18897 V | 1.18602 V (ss_hot_rlow) | model, from block runs | met |
+| output_noise | Differential output noise at code 128, 10 Hz to 1 GHz, from .noise at the static operating point with CLK low | at most 0.1 LSB | 0.0637196 LSB | 0.069584 LSB (ss_hot) | transistors, extracted core, .noise estimate | met |
+| cm_phase_floor | Least distance of the common-mode return ratio's phase from +-180 deg wherever its gain is above 0 dB, codes 0, 128, 255, trim extremes | at least 30 deg | 65.4857 deg | 59.2096 deg (ss_hot_rlow gtrim=31 otrim=-31) | transistors, extracted core | met |
+| lowsupply_vocm_low | Lowest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at least 0.875 V | 0.897415 V | 0.896069 V (ss_cold) | transistors, extracted core | met |
+| lowsupply_vocm_high | Highest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at most 0.925 V | 0.899644 V | 0.900499 V (ss_hot) | transistors, extracted core | met |
+| lowsupply_vod_shift | Largest change of Vod between VDD 1.62 and 1.42 V, codes 0, 128, 255 | at most 1 LSB | 0.218701 LSB | 0.644818 LSB (ss_cold) | transistors, extracted core | met |
+| carry_glitch | Major-carry glitch, code 127 to 128 and back, less the plain one-LSB step | at most 2.34375 mV | 0.309914 mV | 0.429939 mV (ff_cold) | transistors, extracted core | met |
+| core_pm_dm | Phase margin of the differential loop of the core alone, extracted | at least 55 deg | 72.4058 deg | 71.0819 deg (ff_cold) | extracted core alone | met |
+| core_pm_cm | Phase margin of the common-mode loop of the core alone, extracted | at least 55 deg | 71.194 deg | 64.5448 deg (ss_hot) | extracted core alone | met |
 
-Start-up at ss_cold with a 1 ms supply ramp misses its 10 us limit by 0.04 us and is listed as
-unmet in `signoff/pending`, with its three recorded attempts.
+Every binding row is met. The stretch rows settle_fast and ugf_ratio are missed, and
+signoff/pending lists no row.
 
 ## Transfer
 
@@ -133,7 +138,7 @@ A full-scale code change first moves Vod against the step. The step current is d
 and the summing nodes dip before the loop answers. The glitch_mv figure of the step bench is the
 largest move of Vod against the step after the applying edge, until Vod has passed its start
 value by 10 % of the step, the worse of the two steps (doc/notes/step_glitch.md). In the run
-above it is 72.0 mV (15.4 LSB) at tt, about 2.4 ns after the edge, and Vod is back at its start
+above it is 72.9 mV (15.6 LSB) at tt, about 2.4 ns after the edge, and Vod is back at its start
 value about 4.4 ns after the edge. The solver takes steps of up to 1 ns there, so the true peak
 can be a few millivolts higher.
 
@@ -144,8 +149,12 @@ can be a few millivolts higher.
 Both loops are broken where the tia brings its feedback side (Rf, Cf and the output tap string)
 out to the pins FBP and FBN, and the loop gain is found by double injection of a voltage and a
 current there, differentially and in common mode, at codes 0, 128 and 255. The common-mode loop
-holds the integrator that trims the CMFB reference gate, which gives its large gain below 10 kHz
-and the peak near 5 kHz. The phase margins are read at the unity-gain crossings.
+holds the integrator that trims the CMFB reference gate. A diode and cross-coupled load on the
+first-stage outputs keeps their common-mode pole above the integral path's crossing, so the
+common-mode gain falls at about 20 dB a decade from a few kilohertz to its crossover, with no
+peak. The phase margins are read at the unity-gain crossings, and the bench also prints the least
+distance of the common-mode phase from +-180 deg wherever its gain is above 0 dB
+(cm_phase_floor_deg, row cm_phase_floor).
 
 ## Output noise
 
@@ -155,8 +164,8 @@ The output noise comes from an ngspice `.noise` analysis of V(OUTP, OUTN) at cod
 nominal trims, CLK low and 2 pF per output, at the static operating point. ngspice has no periodic
 noise analysis and its devices make no noise in a transient, so the figure is an estimate of the
 clocked DAC's noise, not a simulation of it. In the run above, at tt, the density is
-61.0 nV/rtHz at 10 kHz and the noise is 310 uV rms (0.066 LSB) from 10 Hz to 1 GHz. Over the
-corners it lies between 0.059 LSB rms (ss_cold) and 0.071 LSB rms (ss_hot). The resistors give
+57.5 nV/rtHz at 10 kHz and the noise is 299 uV rms (0.064 LSB) from 10 Hz to 1 GHz. Over the
+corners it lies between 0.056 LSB rms (ss_cold) and 0.070 LSB rms (ss_hot). The resistors give
 about half of it, mostly the Miller nulling resistors and the input-pair degeneration of the tia
 (doc/notes/noise_bench.md).
 
@@ -179,10 +188,11 @@ code, and an error beyond either trim's range, stop the procedure.
 
 On transistors, the trim bench trims komtrim_analog at 27 C and 1.8 V in each process corner and
 then reads it at the supply and temperature extremes. Over the 16 fixed-seed mismatch samples at
-tt the trimmed offset lies between -0.246 and +0.229 LSB and the trimmed gain error between
--0.121 and +0.114 % (doc/trim_transistors.md gives each sample). On the Verilog-A model, 1,000
+tt the trimmed offset lies between -0.236 and +0.205 LSB and the trimmed gain error between
+-0.121 and +0.106 % (doc/trim_transistors.md gives each sample). On the Verilog-A model, 1,000
 parts with gain errors drawn within +-3.5 % and offsets within +-14 LSB all trim within the
-specification's limits (doc/model_trim.md, `make model-sweeps`).
+specification's limits (doc/model_trim.md, `make model-sweeps` at ee4852c, with the model fitted to
+the core before its common-mode loop was redesigned; the sweep has not been run again since).
 
 ## Behavioural model
 
@@ -215,21 +225,19 @@ The fitted parameters and the comparison in the run above, with the extracted co
 
 | corner | iunit (uA) | r1 (kohm) | LSB (mV) | gain_step (%) | tau (ns) | slew_rate (V/us) | span (V) | largest difference at the 17 codes (LSB) | at the single-bit codes (LSB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.4996 | 4.674 | 4.671 | 0.2502 | 24.49 | 36.8 | 1.19089 | 0.0016 | 0.0041 |
-| ss_hot | 0.4183 | 5.582 | 4.670 | 0.2447 | 32.77 | 27.3 | 1.19056 | 0.0037 | 0.0052 |
-| ss_hot_rlow | 0.5571 | 4.183 | 4.661 | 0.2475 | 24.54 | 34.5 | 1.18821 | 0.0030 | 0.0042 |
-| ss_cold | 0.6057 | 3.853 | 4.667 | 0.2546 | 17.92 | 50.1 | 1.19004 | 0.0010 | 0.0028 |
-| ff_cold | 0.5966 | 3.912 | 4.669 | 0.2547 | 18.18 | 49.4 | 1.19042 | 0.0010 | 0.0018 |
+| tt | 0.4996 | 4.667 | 4.663 | 0.2502 | 24.46 | 40.5 | 1.18897 | 0.0066 (code 255) | 0.0210 (code 1) |
+| ss_hot | 0.4183 | 5.572 | 4.662 | 0.2447 | 32.67 | 29.8 | 1.18841 | 0.0088 (code 255) | 0.0178 (code 1) |
+| ss_hot_rlow | 0.5571 | 4.175 | 4.653 | 0.2475 | 24.45 | 38.1 | 1.18602 | 0.0050 (code 255) | 0.0100 (code 1) |
+| ss_cold | 0.6057 | 3.847 | 4.660 | 0.2546 | 17.91 | 54.8 | 1.18821 | 0.0032 (code 255) | 0.0113 (code 1) |
+| ff_cold | 0.5966 | 3.908 | 4.663 | 0.2547 | 18.19 | 55.3 | 1.18888 | 0.0038 (code 255) | 0.0143 (code 1) |
 
-The largest difference falls at code 255 and at code 1 at every corner. The binary weights came
+The code of each largest difference is given beside it. The binary weights came
 out at 8, 4, 2 and 1 units and the offset trim step at one unit to within 0.002 %. The model
-settles with the fitted tau and slew rate, so its full-scale step reaches 0.5 LSB in about 159 ns
-at tt against 152.6 ns for komtrim in transistors. Only its static output is compared and
-signed off.
+settles with the fitted tau and slew rate. Only its static output is compared and signed off.
 
 The model represents the mismatch of the array cells through its weights. Over 1,000 samples with
 the unit-source matching budget of 1.5 % its largest DNL is 0.323 LSB and its largest INL 0.507
-LSB (doc/model_linearity.md, `make model-sweeps`).
+LSB (doc/model_linearity.md, `make model-sweeps` at ee4852c, on the model of the previous core).
 
 ## Logic
 
@@ -259,12 +267,12 @@ The tia is drawn by one Magic script (`layout/komtrim_tia.tcl`). The PMOS input 
 centroid with dummies, the triode sense and reference devices share one mirrored row, and Rf, the
 degeneration and the output tap string are one interdigitated row of identical res_high_po_1p41
 units with dummies. It has no DRC error in the kit's KLayout deck or Magic's rules, its LVS
-matches (50 devices, 10 ports), it covers 51,324 um2 and carries 2,786 fF of extracted wiring
+matches (58 devices, 10 ports), it covers 58,434 um2 and carries 3,133 fF of extracted wiring
 capacitance (`signoff run signoff/komtrim_tia.toml` in the run above).
 
 ## Figures and their sources
 
 The plots are written by `tools/datasheet_plots.py` (`make datasheet-plots`) from the runs of
-dcsweep, step, loop and noise at tt with nominal trims in the clean-clone CI run at 2570a6b. The
+dcsweep, step, loop and noise at tt with nominal trims in the clean-clone CI run at e2dae4a. The
 tables above come from the same run, and the records of the trim and the model sweeps name their
 own runs.

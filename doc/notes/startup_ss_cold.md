@@ -90,3 +90,7 @@ The row still misses at ss_cold with the 1 ms ramp, at 11.71 us. From 910 us on,
 | trial | NMOS-input integrator, not committed | 24.21 us |
 
 The extracted figure came from `signoff sim signoff/komtrim.toml startup --corner ss_cold --at ramp_us=1000 -j 1` at 013d3b9, with the 5 ns floor on the largest step, where the 1 us ramp gave 3.71 us. The row stays in signoff/pending with its best figure.
+
+## Resolution
+
+The core was changed so that its first stage and its whole common-mode loop keep their bias down to 1.42 V at ss, -40 C, res low (doc/notes/tia_cm_loop.md): an NMOS-input integrator and detector fed from an NMOS bias, and the input pair at 160/0.75, whose lower threshold leaves S1 0.14 V below VDD at 1.42 V. The bench lowsupply holds the outputs there at every corner. At eac98e7, on the extracted core, `signoff sim signoff/komtrim.toml startup --corner ss_cold,ss_hot,tt -j 3` gave startup_us 3.87 at ss_cold, 5.24 at ss_hot and 3.93 at tt on the 1 us ramp, and 0 on the 1 ms ramp at all three: Vod and Voc are already in their bands when VDD reaches 90 %. The row startup has left signoff/pending.

@@ -4,7 +4,9 @@ The core `komtrim_tia` is drawn by `layout/komtrim_tia.tcl`, a Magic script that
 
 ## Placement
 
-The devices are placed in eight rows, from the bottom: two rows of MIM capacitors (CI at the end of the first), the thick-oxide triode strings, the NMOS loads and drivers with the res_high_po_1p41 units beside them, the PMOS current sources, the CMFB integrator with the high-state detector, and two rows of the input pair. Every transistor cell has a guard ring of its own from the generator. The PMOS input units each sit in their own well, because the bulk of M1, M2 and the replica is its tail node (S1, S2, S3) and not VDD. The same holds for MCA and MCB (bulk SC) and for MHA, MHB1 and MHB2 (bulk SH). Dummies are tied to VDD (PMOS) or VSS (NMOS and resistors), so LVS drops them as shorted devices.
+The devices are placed in eight rows, from the bottom: two rows of MIM capacitors (CI at the start of the first), the NMOS integrator with its PMOS mirror and the NMOS bias, the thick-oxide triode strings, the NMOS loads and drivers with the common-mode load, the high-state detector and the res_high_po_1p41 units beside them, the PMOS current sources, and two rows of the input pair. Every transistor cell has a guard ring of its own from the generator. The PMOS input units each sit in their own well, because the bulk of M1, M2 and the replica is its tail node (S1, S2, S3) and not VDD. Dummies are tied to VDD (PMOS) or VSS (NMOS and resistors), so LVS drops them as shorted devices.
+
+CI comes first in its row, so that the track of VR is short and meets only VSS and the summing nodes, and the integrator row lies next to the reference strings that VR drives. A layout with CI at the end of that row ran the VR track beside OUTN across the whole row, and the 13.3 fF between them closed a positive loop inside the core (doc/notes/tia_cm_pole_pair.md). The common-mode load and the detector share the row of the first-stage loads, so that VG, X1 and X2 span no more rows than the loads and the input pair need.
 
 Multiplied devices of the schematic are drawn as fingers of the same unit, and LVS merges them back. MR1A to MR2B and MCA, MCB are split into two cells each, so that the halves can be placed symmetrically.
 
@@ -12,16 +14,17 @@ Multiplied devices of the schematic are drawn as fingers of the same unit, and L
 
 | group | devices | unit | arrangement |
 |---|---|---|---|
-| input pair and replica | M1, M2 (4 units each), M3A, M3B (2 units each) | pfet_01v8_lvt 10/1 as two fingers of 5 um | common centroid over two rows, `D M1 M2 M3A M3B M2 M1 D` above `D M2 M1 M3B M3A M1 M2 D` |
+| input pair and replica | M1, M2 (4 units each), M3A, M3B (2 units each) | pfet_01v8_lvt 40/0.75 as two fingers of 20 um | common centroid over two rows, `D M1 M2 M3A M3B M2 M1 D` above `D M2 M1 M3B M3A M1 M2 D` |
 | triode strings | MSP1, MSP2, MSN1, MSN2 (1 cell each), MR1A to MR2B (2 cells each) | nfet_03v3_nvt 0.42/0.9, five fingers a cell | one row mirrored about its centre, sense strings inside, reference halves at both sides, a dummy at each end |
-| feedback and tap string | RT1 to RT8, RF1, RF2, RS1 | res_high_po_1p41, L = 19.15 um | one row of 13 units, `D RT1 RT2 RT3 RT4 RF1 RS1 RF2 RT5 RT6 RT7 RT8 D`, mirrored about RS1 |
+| feedback and tap string | RT1 to RT8, RF1, RF2, RS1 (two units) | res_high_po_1p41, L = 19.15 um | one row of 14 units, `D RT1 RT2 RT3 RT4 RF1 RS1 RS1 RF2 RT5 RT6 RT7 RT8 D`, mirrored about RS1 |
 | nulling resistors | RZ1, RZ2 | res_high_po_1p41, L = 18 um | `D RZ1 RZ2 D` |
 | feedback capacitors | CF1, CF2 (4 plates each) | cap_mim_m3_1 25 x 25 um | crossed over two rows, `CF1 CF2 CF1 CF2` below `CF2 CF1 CF2 CF1` |
-| integrator pair | MCA, MCB (2 cells each) | pfet_01v8_lvt 16/4 as two fingers of 8 um | `D MCA MCB MCB MCA D` |
-| integrator mirror | MCD, MCM | nfet_01v8 2/16 | side by side, same orientation |
-| detector lift pair | MHB1, MHB2 | pfet_01v8_lvt 0.5/1 | side by side, MHA beside them |
+| integrator pair | MCA, MCB (2 cells each) | nfet_01v8_lvt 1/8 | `D MCA MCB MCB MCA D` |
+| integrator mirror | MCD, MCM | pfet_01v8_lvt 2/4 | side by side, same orientation |
+| common-mode load | MXD1, MXC2, MXC1, MXD2 | nfet_01v8 2/2 | in that order, diode and cross-coupled devices alternating |
+| detector lift mirror | MHP1, MHD, MHP2 | pfet_01v8_lvt 2/1 | the diode between its two outputs, MHA and MHB beside them |
 | first-stage loads | ML1, MD, ML2 | nfet_01v8_lvt 16/4 as two fingers | MD between the loads, drivers MN1 and MN2 (nfet_01v8_lvt) outside them |
-| PMOS sources | MP1, MT1, MT3, MT4, MPB, MT5, MT2, MP2 | pfet_01v8_lvt 8/1 fingers (MT4 2/1) | in that order about the bias diode |
+| PMOS sources | MP1, MT1, MT3, MT4, MPB, MT2, MP2 | pfet_01v8_lvt 8/1 fingers (MT4 2/1) | in that order about the bias diode |
 
 ## Wiring
 
@@ -78,3 +81,17 @@ Magic extracts about 60 fF between the plates of every 25 x 25 um MIM capacitor 
 The runs at tt were made at commit a5cd9e1 and the run at ss_cold at 29e3d23, whose layouts are the same. The netlist that ngspice read holds the Magic extraction of komtrim_tia and the schematics of the other leaf cells. settle and the stretch row settle_fast (120 ns) are judged at tt only here, and ugf_ratio (a stretch row) is missed.
 
 The loop benches took the phase at the unity-gain crossing as ngspice unwraps it from 1 kHz, and in the common-mode runs it sometimes came out one turn high (pm_cm_deg printed as 417.87 in the ss_cold run above, and at code 128 in core_loop at every corner but ff_cold). The least over the codes then ignored that run, so a margin below 55 deg could have passed. The per-code lines of the logs were read for every figure in this note, and no margin read one turn high would have been the least of its corner. `benches/loopgain.inc` now folds the margin into -180 to 180 deg, and the ss_cold loop above then printed pm_cm_deg 57.87 (commit d86357c).
+
+## The redrawn core at e2dae4a
+
+The core of the redesigned common-mode loop (doc/notes/tia_cm_loop.md) is drawn by the same script with the rows above. In the clean-clone CI run at e2dae4a `signoff run signoff/komtrim_tia.toml` reported SIGNOFF PASS: no DRC violation in either deck, LVS with 58 devices and 10 ports matched, 58,434 um2, 3,133 fF of extracted wiring, and the planted fault `reference_gate_on_vcm` caught by lvs. core_pm_dm was 71.1 deg at least (ff_cold) and core_pm_cm 64.5 deg at least (ss_hot).
+
+| net | wiring (fF) |
+|---|---|
+| SUMP, SUMN | 416 each |
+| VR | 285 |
+| OUTP, OUTN | 153, 145 |
+| X1, X2 | 141, 140 |
+| VG | 121 |
+
+VR couples 0.12 fF to OUTN and 0.15 fF to OUTP. VG couples 37 fF to S3 and X1 38 fF to S1, through the drain and source stripes of the 40/0.75 pair units, which are four times the height of the former 10/1 units; that wiring costs the common-mode loop about 7 deg at ss_hot_rlow against the schematic.
