@@ -18,7 +18,7 @@ import numpy as np
 
 from . import post
 from .measure import LSB_V, MeasurementError, transfer
-from .ngspice import FATAL, SimulationError
+from .ngspice import SimulationError, check
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["opamp", "v2i", "vcmref", "bias", "csc", "swdrv", "otrim", "tia"]
@@ -84,15 +84,6 @@ def start(name, folder):
             raise SimulationError(f"{name}: ngspice did not start ({error})") from None
 
 
-def check(name, folder, code):
-    log = folder / f"{name}.log"
-    if code != 0:
-        raise SimulationError(f"{name}: ngspice exited {code}, see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        if FATAL.search(line):
-            raise SimulationError(f"{name}: '{line.strip()}' in {log}")
-
-
 def simulate(folders, minutes=MINUTES):
     """Runs the decks that write_deck left in folders, all at once, each logging to NAME.log.
 
@@ -113,7 +104,7 @@ def simulate(folders, minutes=MINUTES):
                         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes, see {log}")
                     continue
                 del running[name]
-                check(name, folders[name], code)
+                check(name, code, folders[name] / f"{name}.log")
                 print(f"demo: {name} done in {time.monotonic() - started:.0f} s", flush=True)
     finally:
         for name, process in running.items():

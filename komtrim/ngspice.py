@@ -15,6 +15,17 @@ class SimulationError(RuntimeError):
     """ngspice failed, or printed less than was asked for."""
 
 
+def check(label, code, log):
+    """The log of a finished run, or SimulationError if ngspice exited non-zero or logged a failure."""
+    if code != 0:
+        raise SimulationError(f"{label}: ngspice exited {code}, see {log}")
+    text = Path(log).read_text(errors="replace")
+    for line in text.splitlines():
+        if FATAL.search(line):
+            raise SimulationError(f"{label}: '{line.strip()}' in {log}")
+    return text
+
+
 def run(deck, folder, name, wanted, minutes=20):
     """Run a deck in a folder and return the values printed under the wanted names."""
     folder = Path(folder)
@@ -27,12 +38,8 @@ def run(deck, folder, name, wanted, minutes=20):
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path}: ngspice ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exited {done.returncode}, see {log}")
-    if match := FATAL.search(text):
-        raise SimulationError(f"{path}: '{match[0].strip()}' in {log}")
+    log.write_text(done.stdout + done.stderr)
+    text = check(path, done.returncode, log)
     values = {}
     for line in text.splitlines():
         if match := VALUE.match(line):

@@ -32,12 +32,11 @@ VOC_BAND_V = 0.010
 # the code staircase of the dc sweep, and how still its last two samples of a code must be
 SWEEP_STEP = 3e-6
 SWEEP_STILL_V = 0.01 * LSB_V
-# low-supply runs: each file with its supply, each code with the end of its hold, and the stillness
-# asked of Vod and Voc over the last microsecond of a hold
+# low-supply runs: each file with its supply, each code with the end of its hold, and the span
+# over which Vod and Voc must move less than SWEEP_STILL_V
 LOWSUPPLY_RUNS = (("lowsupply_142.txt", 1.42), ("lowsupply_162.txt", 1.62))
 LOWSUPPLY_HOLDS = ((128, 12e-6), (0, 17e-6), (255, 22e-6))
 LOWSUPPLY_SPAN = 1e-6
-LOWSUPPLY_STILL_V = 0.01 * LSB_V
 # noise: spot frequency and band, the band reaching 20 times past the 45 MHz loop unity gain
 NOISE_SPOT = 10e3
 NOISE_BAND = (10.0, 1e9)
@@ -233,7 +232,7 @@ def _supply_run(folder, name, supply):
         pair = []
         for label, wave in waves:
             value, moved = measure.held_value(time, wave, end, LOWSUPPLY_SPAN)
-            if moved > LOWSUPPLY_STILL_V:
+            if moved > SWEEP_STILL_V:
                 moving.append(f"{supply} V code {code} {label} {value:.4g} V by {moved * 1e3:.3g} mV")
             pair.append(value)
         settled[code] = tuple(pair)
