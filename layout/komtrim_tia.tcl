@@ -252,7 +252,7 @@ foreach {type size drain gate source body} {
 set base [channel]
 
 # triode sense and reference strings, mirrored about the row centre
-set sense {w 0.42 l 0.9 nf 5}           ;# msp and msn, mult 5 of 0.42/0.9 as fingers
+set sense {w 0.42 l 0.9 nf 10}          ;# msp and msn, mult 10 of 0.42/0.9 as fingers
 set reference_half {w 0.42 l 0.9 nf 5}  ;# mr mult 10, split in halves placed either side of the sense pair
 set dummy_nvt {w 0.42 l 0.9 nf 5}
 set left 0.0
@@ -273,7 +273,7 @@ set base [channel]
 # drivers either side of the first-stage loads and the cmfb diode
 set driver {w 7.5 l 0.5 nf 4}      ;# mn 30/0.5 as four fingers
 set load {w 8 l 4 nf 2}            ;# ml 16/4 as two fingers, same as md
-set cmfb_diode {w 8 l 4 nf 2}      ;# md 16/4
+set cmfb_diode {w 8 l 4 nf 4}      ;# md 32/4, twice a load
 set left 0.0
 foreach {type size drain gate source} {
     nfet_01v8_lvt driver OUTN X1 VSS
@@ -319,12 +319,13 @@ set base [channel]
 
 # pmos sources on the 8/1 finger of the ib_tia diode, mirrored about the diode
 set output_source {w 8 l 1 nf 30}  ;# mp mult 30
-set tail {w 8 l 1 nf 3}            ;# mt mult 3
+set tail {w 8 l 1 nf 3}            ;# mt1 and mt2 mult 3
+set replica_tail {w 8 l 1 nf 6}    ;# mt3 mult 6
 set bias_diode {w 8 l 1 nf 2}      ;# mpb mult 2
 set nmos_feed {w 2 l 1 nf 1}       ;# mt4 2/1
 set left 0.0
 foreach {size drain} {
-    output_source OUTN  tail S1  tail S3  nmos_feed NB  bias_diode IB_TIA
+    output_source OUTN  tail S1  replica_tail S3  nmos_feed NB  bias_diode IB_TIA
     tail S2  output_source OUTP
 } {
     set left [mos pfet_01v8_lvt [set $size] $left $base $drain IB_TIA VDD VDD]

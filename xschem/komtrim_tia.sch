@@ -13,12 +13,13 @@ at vov near 0.2 v} 820 -60 0 0 0.2 0.2 {}
 T {split tail 30 ua,
 l=1 like the diode} 390 -1160 0 0 0.2 0.2 {}
 T {split tail 30 ua} 1490 -1160 0 0 0.2 0.2 {}
-T {replica tail, same vsd as mt1 and mt2} 1030 -1262 0 0 0.2 0.2 {}
+T {replica tail, 60 ua, twice mt1 so that vg
+sees half the impedance of a load branch} 1030 -1262 0 0 0.2 0.2 {}
 T {replica of the pair at its
 current density} 700 -950 0 0 0.2 0.2 {}
 T {replica half} 1150 -950 0 0 0.2 0.2 {}
-T {cmfb diode, l=4 and w=16 put its
-vds within 10 mv of the loads} 1110 -805 0 0 0.2 0.2 {}
+T {cmfb diode, twice a load at twice
+its current, so vg matches the loads} 1110 -805 0 0 0.2 0.2 {}
 T {first-stage load,
 copies md} 390 -760 0 0 0.2 0.2 {}
 T {first-stage load,
@@ -28,8 +29,8 @@ down to 0.55 v outputs} 720 -470 0 0 0.2 0.2 {}
 T {lower half, same size as msp1} 720 -440 0 0 0.2 0.2 {}
 T {sense string on the minus tap} 1040 -470 0 0 0.2 0.2 {}
 T {lower half, same size as msn1} 1040 -440 0 0 0.2 0.2 {}
-T {reference string on vr, as wide
-as both sense strings together} 330 -700 0 0 0.2 0.2 {}
+T {reference string on vr, half as wide
+as both sense strings, like ml against md} 330 -700 0 0 0.2 0.2 {}
 T {lower half, same size as mr1a} 360 -470 0 0 0.2 0.2 {}
 T {reference string on vr} 1490 -700 0 0 0.2 0.2 {}
 T {lower half, same size as mr2a} 1490 -470 0 0 0.2 0.2 {}
@@ -416,7 +417,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -1180 0 0 {name=MT2 L=1 W=8 nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -1180 0 0 {name=MT3 L=1 W=8 nf=1 mult=3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -1180 0 0 {name=MT3 L=1 W=8 nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -437,7 +438,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -1000 0 1 {name=M3B L=0.75 W=80 nf=1 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -780 0 0 {name=MD L=4 W=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -780 0 0 {name=MD L=4 W=32 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -449,19 +450,19 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -780 0 0 {name=ML2 L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 880 -640 0 0 {name=MSP1 L=0.9 W=0.42 nf=1 mult=5
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 880 -640 0 0 {name=MSP1 L=0.9 W=0.42 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 880 -520 0 0 {name=MSP2 L=0.9 W=0.42 nf=1 mult=5
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 880 -520 0 0 {name=MSP2 L=0.9 W=0.42 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1120 -640 0 1 {name=MSN1 L=0.9 W=0.42 nf=1 mult=5
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1120 -640 0 1 {name=MSN1 L=0.9 W=0.42 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1120 -520 0 1 {name=MSN2 L=0.9 W=0.42 nf=1 mult=5
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1120 -520 0 1 {name=MSN2 L=0.9 W=0.42 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
