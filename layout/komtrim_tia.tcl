@@ -11,6 +11,8 @@ set res_pitch 1.89
 set row_pins {}
 set row_cells {}
 set tracks [dict create]
+set channels {}
+set right_edge 0.0
 
 proc grid {v} {
     return [expr {round($v * 200) / 200.0}]
@@ -65,10 +67,11 @@ proc bbox_of {instance} {
 }
 
 proc place {cell x y} {
-    global row_cells
+    global row_cells right_edge
     box values ${x}um ${y}um ${x}um ${y}um
     set bbox [bbox_of [getcell $cell child 0 0]]
     lappend row_cells $bbox
+    set right_edge [expr {max($right_edge, [lindex $bbox 2])}]
     return $bbox
 }
 
@@ -182,7 +185,7 @@ proc mim {size top_plate bottom_plate left base} {
 
 # risers on third metal from every pin of the row up to its own track on fourth metal
 proc channel {} {
-    global row_pins row_cells tracks track_pitch
+    global row_pins row_cells tracks track_pitch channels
     set top -1e9
     foreach bbox $row_cells {
         set top [expr {max($top, [lindex $bbox 3])}]
@@ -200,9 +203,14 @@ proc channel {} {
         set y_track [expr {$y0 + [lsearch -exact $nets $net] * $track_pitch}]
         wire m3 0.4 $x $y $x $y_track
         stack $x $y_track 3 4
-        set reach [expr {[dict exists $tracks $net $y_track] ? max($x, [dict get $tracks $net $y_track]) : $x}]
-        dict set tracks $net $y_track $reach
+        set span [list $x $x]
+        if {[dict exists $tracks $net $y_track]} {
+            lassign [dict get $tracks $net $y_track] low high
+            set span [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        }
+        dict set tracks $net $y_track $span
     }
+    lappend channels [list $y0 $nets]
     set row_pins {}
     set row_cells {}
     return [expr {$y0 + [llength $nets] * $track_pitch + 1.0}]
@@ -348,24 +356,61 @@ foreach order {
     set base [channel]
 }
 
-# spines on third metal join each net's tracks at the left edge
+# spines on third metal join each net's tracks, at the left edge for every net but SUMP and SUMN
 # vg, sn and the sense taps take the spines nearest the devices, because wiring on vg costs the
 # common-mode loop several degrees of margin at ss_cold. VSS runs between x1 and x2 to keep them apart.
 set ports {VDD VSS SUMP SUMN OUTP OUTN FBP FBN VCM IB_TIA}
+set summing {SUMP SUMN}
 set spine_x -3.0
 foreach net [concat {VG SN GP GN TM OUTN Z1 X1 VSS X2 Z2 OUTP} [lsort [dict keys $tracks]]] {
-    if {[info exists placed($net)]} {
+    if {[info exists placed($net)] || $net in $summing} {
         continue
     }
     set placed($net) 1
     set levels [lsort -real [dict keys [dict get $tracks $net]]]
     foreach y_track $levels {
-        wire m4 0.4 $spine_x $y_track [dict get $tracks $net $y_track] $y_track
+        wire m4 0.4 $spine_x $y_track [lindex [dict get $tracks $net $y_track] 1] $y_track
         stack $spine_x $y_track 3 4
     }
     wire m3 0.4 $spine_x [lindex $levels 0] $spine_x [lindex $levels end]
     set spine($net) [list $spine_x [lindex $levels 0]]
     set spine_x [expr {$spine_x - $track_pitch}]
+}
+
+# summing pair on the right edge, where the array abuts, outermost and between two vss spines
+set shield_inner [grid [expr {$right_edge + 3.0}]]
+set shield_outer [expr {$shield_inner + 3 * $track_pitch}]
+set spine_x $shield_inner
+set spine_low 1e9
+set spine_high -1e9
+foreach net $summing {
+    set spine_x [expr {$spine_x + $track_pitch}]
+    set levels [lsort -real [dict keys [dict get $tracks $net]]]
+    foreach y_track $levels {
+        wire m4 0.4 [lindex [dict get $tracks $net $y_track] 0] $y_track $spine_x $y_track
+        stack $spine_x $y_track 3 4
+    }
+    wire m3 0.4 $spine_x [lindex $levels 0] $spine_x [lindex $levels end]
+    set spine($net) [list $spine_x [lindex $levels 0]]
+    set spine_low [expr {min($spine_low, [lindex $levels 0])}]
+    set spine_high [expr {max($spine_high, [lindex $levels end])}]
+}
+
+# vss joins those spines only in channels without a summing track, because in the first channel
+# its lane lies beside SUMP alone
+foreach channel $channels {
+    lassign $channel y0 nets
+    set lane [lsearch -exact $nets VSS]
+    if {$lane < 0 || [lsearch -exact $nets SUMP] >= 0 || [lsearch -exact $nets SUMN] >= 0} {
+        continue
+    }
+    set y_track [expr {$y0 + $lane * $track_pitch}]
+    wire m4 0.4 [lindex [dict get $tracks VSS $y_track] 1] $y_track $shield_outer $y_track
+    stack $shield_inner $y_track 3 4
+    stack $shield_outer $y_track 3 4
+}
+foreach x [list $shield_inner $shield_outer] {
+    wire m3 0.4 $x $spine_low $x $spine_high
 }
 
 # port labels on the spines
