@@ -28,11 +28,38 @@ Multiplied devices of the schematic are drawn as fingers of the same unit, and L
 
 ## Wiring
 
-Drains are strapped on metal 2 above each cell and sources below it, and the gate pads are joined on metal 1 along the top of the cell. Every terminal rises on metal 3 to a track of its own net on metal 4 in the channel above its row. The tracks of one net in different rows are joined by a metal 3 spine at the left edge of the cell, where the ports are labelled on metal 4.
+Drains are strapped on metal 2 above each cell and sources below it, and the gate pads are joined on metal 1 along the top of the cell. Every terminal rises on metal 3 to a track of its own net on metal 4 in the channel above its row. The tracks of one net in different rows are joined by a metal 3 spine, and each port is labelled on metal 4 at the foot of its spine.
 
-The spines nearest the devices belong to VG, SN, GP, GN and TM, then to OUTN, Z1, X1, VSS, X2, Z2 and OUTP. VG comes first because its wiring is the largest layout cost to the common-mode loop (see the note on the common-mode margin of the core at ss_cold). VSS runs between the spines of X1 and X2, which keeps their coupling near 4 fF.
+Every spine lies at the left edge of the cell except those of SUMP and SUMN, which are placed 3 um beyond the rightmost device, where the current-steering array will abut. From the devices outwards the right edge carries VSS, SUMP, SUMN and VSS, so the array's summing lines cross no net of the common-mode loop and the pair sees VSS on both sides. VSS reaches these two spines only in the channels that hold no summing track, because in the first channel its lane lies beside SUMP alone.
+
+On the left, the spines nearest the devices belong to VG, SN, GP, GN and TM, then to OUTN, Z1, X1, VSS, X2, Z2 and OUTP. VG comes first because its wiring is the largest layout cost to the common-mode loop (see the note on the common-mode margin of the core at ss_cold). VSS runs between the spines of X1 and X2, which keeps their coupling near 4 fF.
 
 The rows are tables of device size and nets. A resize in the schematic is made by changing the size variables beside those tables or the rows of the tables.
+
+The summing pair moved to the right edge at 198085c. The table compares `signoff extract signoff/komtrim_tia.toml` at c96efdd, with every port on the left, and at 198085c.
+
+| capacitance (fF) | c96efdd | 198085c |
+|---|---|---|
+| SUMP, all wiring | 415.9 | 405.9 |
+| SUMN, all wiring | 415.6 | 403.8 |
+| SUMP to VSS | 36.1 | 62.6 |
+| SUMN to VSS | 30.3 | 59.4 |
+| SUMP to SUMN | 20.3 | 39.1 |
+| SUMP to GP | 13.8 | 1.4 |
+| SUMP to VR, SUMN to VR | 1.75, 0.18 | none |
+| SUMP to VG, SUMN to VG | 8.4 each | 6.8 each |
+| SUMP to X1, SUMN to X2 | 10.4 each | 10.3 each |
+| SUMP to X2, SUMN to X1 | 4.7, 4.6 | 3.0 each |
+| VR to OUTP, VR to OUTN | 0.15, 0.12 | 0.15, 0.12 |
+
+SUMP and SUMN couple less than 0.6 fF to TM, GN and SN in both layouts. Their coupling to X1 and X2 is that of the input pair cells. SUMP has 3.2 fF (5 %) more to VSS than SUMN, and their totals differ by 0.5 %. The coupling between SUMP and SUMN doubled. Their tracks now run on from the end of each row to the right edge, 1.8 to 2.7 um apart with no other lane between them. VG couples more than 5 fF only to VSS (37.6), S3 (36.8), SN (7.1), SUMP, SUMN and X1 (5.1), the same as before but for the summing pair.
+
+At 198085c `signoff run signoff/komtrim_tia.toml -j 2` reported SIGNOFF PASS, with 58 devices and 10 ports matched, 59,513 um2 and 3,131 fF of wiring. core_pm_dm was 70.9 deg at least (ff_cold) and core_pm_cm 64.4 deg at least (ss_hot). `signoff sim signoff/komtrim.toml loop --corner ff_cold --at temp=125 --at vdd=1.98 --at gtrim=31 --at otrim=31` gave these figures on the extracted core.
+
+| commit | pm_dm_deg | pm_cm_deg | cm_phase_floor_deg |
+|---|---|---|---|
+| c96efdd | 74.47 | 45.51 | 47.23 |
+| 198085c | 74.32 | 45.50 | 47.21 |
 
 ## Sign-off
 
