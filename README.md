@@ -238,7 +238,9 @@ generators. `make all` runs it into `build/layout/komtrim_tia.gds`, and
 common centroid with dummies, the triode sense and reference strings share one mirrored row, and
 Rf, RS1 and the tap string are one interdigitated row of identical res_high_po_1p41 units. The
 integrator capacitor comes first in its row, so that the integrator output VR meets no output
-net (doc/notes/tia_cm_pole_pair.md).
+net (doc/notes/tia_cm_pole_pair.md). SUMP and SUMN are the outermost pins of the right edge,
+between two VSS spines, where the current-steering array will abut, and every other port is on
+the left edge.
 `signoff/komtrim_tia.toml` judges its DRC, LVS and extraction and the loops of the core alone,
 and `signoff/komtrim.toml` simulates every bench of the whole DAC with the extracted core in place
 of the schematic. doc/notes/tia_layout.md gives its placement and sign-off figures.

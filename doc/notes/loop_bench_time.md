@@ -11,3 +11,7 @@ With the extracted core in place, one loop run (three codes, differential and co
 | loop, CPU time of one run | 0.7 to 4.5 min (sign-off at b6885bf) | 56 s (ss_cold, GTRIM 0, OTRIM 0) |
 
 The figures before are from `signoff run` at b6885bf (loop) and 1197559 (core_loop); those after from `signoff sim signoff/komtrim.toml loop --corner ss_cold --at gtrim=0 --at otrim=0 -j 1` and `signoff sim signoff/komtrim_tia.toml core_loop --corner ss_cold -j 1` with the change. The loop bench's checks (gain above 20 dB and phase within 90 deg at 1 kHz) still reject an operating point in the wrong state.
+
+## Pseudo-transient step
+
+The pseudo-transient later ran 40 us with a 1 us step, so that the common-mode integrator settles before each operating point. Outside the sign-off corners that step stalled: at slow transistors with high resistors and capacitors, 27 C, 1.62 V, code 0 (GTRIM 0, OTRIM -31), the pseudo-transient had not finished after 20 minutes of CPU, with the core of 43a0f40 and with the redrawn one alike, whereas a plain transient from the same cold start with steps of at most 200 ns settled in 31 s. The step is now 200 ns. That point then gave pm_dm 78.2 deg and pm_cm 73.9 deg in one run of 94 s (`signoff sim signoff/komtrim.toml loop --corner ss_hot --at temp=27 --at vdd=1.62 --at gtrim=0 --at otrim=-31`), and tt at 125 C, 1.98 V, GTRIM 31, OTRIM -31 gave pm_cm 69.04 deg against 69.00 deg with the 1 us step.

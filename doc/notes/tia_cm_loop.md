@@ -15,7 +15,7 @@ The common-mode loop of the core has two paths into the first-stage loads. The p
 | RS1 | two res_high_po units in parallel | less tail degeneration keeps the summing nodes within 90 mV in a full-scale step |
 | CC1, CC2 | cap_mim_m3_1 18 x 18 um | the larger Miller capacitors hold the differential margin at ff_cold with the less degenerated pair |
 
-All ten reference units stay on VR. The layout places CI first in its row, so the VR track is short and meets only VSS and the summing-node tracks, and the VR spine sits between VDD and the cell edge. The integrator row lies next to the reference strings that VR drives, and the common-mode load and the detector share the row of the first-stage loads, so that VG, X1 and X2 span no more rows than before. In the extraction VR couples 0.12 fF to OUTN and 0.15 fF to OUTP, against 13.3 fF to OUTN before.
+The diode branch (MT3, MD and the sense strings) was later scaled by two to hold the margin with fast transistors at 125 C (doc/notes/tia_cm_fast_hot.md). All ten reference units stay on VR. The layout places CI first in its row, so the VR track is short and meets only VSS and the summing-node tracks, and the VR spine sits between VDD and the cell edge. The integrator row lies next to the reference strings that VR drives, and the common-mode load and the detector share the row of the first-stage loads, so that VG, X1 and X2 span no more rows than before. In the extraction VR couples 0.12 fF to OUTN and 0.15 fF to OUTP, against 13.3 fF to OUTN before.
 
 ## Attempts
 

@@ -15,7 +15,7 @@ Multiplied devices of the schematic are drawn as fingers of the same unit, and L
 | group | devices | unit | arrangement |
 |---|---|---|---|
 | input pair and replica | M1, M2 (4 units each), M3A, M3B (2 units each) | pfet_01v8_lvt 40/0.75 as two fingers of 20 um | common centroid over two rows, `D M1 M2 M3A M3B M2 M1 D` above `D M2 M1 M3B M3A M1 M2 D` |
-| triode strings | MSP1, MSP2, MSN1, MSN2 (1 cell each), MR1A to MR2B (2 cells each) | nfet_03v3_nvt 0.42/0.9, five fingers a cell | one row mirrored about its centre, sense strings inside, reference halves at both sides, a dummy at each end |
+| triode strings | MSP1, MSP2, MSN1, MSN2 (1 cell each), MR1A to MR2B (2 cells each) | nfet_03v3_nvt 0.42/0.9, ten fingers a sense cell and five a reference half | one row mirrored about its centre, sense strings inside, reference halves at both sides, a dummy at each end |
 | feedback and tap string | RT1 to RT8, RF1, RF2, RS1 (two units) | res_high_po_1p41, L = 19.15 um | one row of 14 units, `D RT1 RT2 RT3 RT4 RF1 RS1 RS1 RF2 RT5 RT6 RT7 RT8 D`, mirrored about RS1 |
 | nulling resistors | RZ1, RZ2 | res_high_po_1p41, L = 18 um | `D RZ1 RZ2 D` |
 | feedback capacitors | CF1, CF2 (4 plates each) | cap_mim_m3_1 25 x 25 um | crossed over two rows, `CF1 CF2 CF1 CF2` below `CF2 CF1 CF2 CF1` |
@@ -23,8 +23,8 @@ Multiplied devices of the schematic are drawn as fingers of the same unit, and L
 | integrator mirror | MCD, MCM | pfet_01v8_lvt 2/4 | side by side, same orientation |
 | common-mode load | MXD1, MXC2, MXC1, MXD2 | nfet_01v8 2/2 | in that order, diode and cross-coupled devices alternating |
 | detector lift mirror | MHP1, MHD, MHP2 | pfet_01v8_lvt 2/1 | the diode between its two outputs, MHA and MHB beside them |
-| first-stage loads | ML1, MD, ML2 | nfet_01v8_lvt 16/4 as two fingers | MD between the loads, drivers MN1 and MN2 (nfet_01v8_lvt) outside them |
-| PMOS sources | MP1, MT1, MT3, MT4, MPB, MT2, MP2 | pfet_01v8_lvt 8/1 fingers (MT4 2/1) | in that order about the bias diode |
+| first-stage loads | ML1, MD, ML2 | nfet_01v8_lvt 16/4 as two fingers (MD 32/4 as four) | MD between the loads, drivers MN1 and MN2 (nfet_01v8_lvt) outside them |
+| PMOS sources | MP1, MT1, MT3, MT4, MPB, MT2, MP2 | pfet_01v8_lvt 8/1 fingers (MT3 six, MT4 2/1) | in that order about the bias diode |
 
 ## Wiring
 
