@@ -7,6 +7,7 @@ LEAF_NETLISTS := $(LEAVES:%=build/xschem/komtrim_%.spice)
 
 # xschem writes no parameter defaults on a top-level .subckt line
 PARAMS_komtrim_csc := units=1
+PARAMS_komtrim_opamp := scale=1
 
 .PHONY: all setup schematics schematic-sources logic array model demo test signoff clean datasheet-plots
 

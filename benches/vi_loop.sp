@@ -24,7 +24,7 @@ vac_v2i ac_v2i 0 dc 0 ac 1
 
 * vcmref loop
 xvcm VDD 0 fb_vcm opout_vcm vcm komtrim_vcmref
-xopc VDD 0 VREF inn_vcm opout_vcm ib_opc komtrim_opamp
+xopc VDD 0 VREF inn_vcm opout_vcm ib_opc komtrim_opamp scale=3
 lbreak_vcm fb_vcm inn_vcm 1T
 cbreak_vcm inn_vcm ac_vcm 1
 vac_vcm ac_vcm 0 dc 0 ac 0

@@ -237,8 +237,8 @@ set base [channel]
 
 # nmos integrator pair as ABBA halves between dummies, its mirror and the nmos bias, next to the
 # reference strings that vr drives
-set integrator_half {w 1 l 8 nf 1}   ;# mca and mcb 2/8, two cells each
-set mirror {w 2 l 4 nf 1}            ;# mcd and mcm 2/4
+set integrator_half {w 2 l 16 nf 1}  ;# mca and mcb 4/16, two cells each
+set mirror {w 6 l 12 nf 1}           ;# mcd and mcm 6/12
 set nmos_bias {w 4 l 2 nf 1}         ;# mnb and mnt 4/2
 set detector_tail {w 4 l 2 nf 4}     ;# mnh 16/2
 set left 0.0

@@ -11,7 +11,7 @@ xopv VDD VSS fb_v2i VREF opout_v2i ib_opv komtrim_opamp
 xv2i VDD VSS VREF opout_v2i fb_v2i GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 iref komtrim_v2i
 
 * common-mode reference, 1.5 x VREF
-xopc VDD VSS VREF fb_vcm opout_vcm ib_opc komtrim_opamp
+xopc VDD VSS VREF fb_vcm opout_vcm ib_opc komtrim_opamp scale=3
 xvcm VDD VSS fb_vcm opout_vcm vcm komtrim_vcmref
 
 xbias VDD VSS iref vbn vcn ib_tia ib_opv ib_opc komtrim_bias

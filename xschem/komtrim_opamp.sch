@@ -6,6 +6,8 @@ S {}
 E {}
 T {komtrim_opamp
 two-stage Miller op-amp, PMOS input pair} -200 -760 0 0 0.4 0.4 {}
+T {scale is a parameter of the subcircuit, set on the
+instance: 1 for v2i, 3 for vcmref} -200 -680 0 0 0.25 0.25 {}
 T {tail, two diode copies
 for 10 uA} 170 -520 0 0 0.2 0.2 {}
 T {bias diode, W/L=4 keeps
@@ -14,10 +16,11 @@ T {second stage source,
 two copies for 10 uA} 1340 -520 0 0 0.2 0.2 {}
 T {input pair, lvt with bulk on
 tail for headroom at 0.6 V in,
-32 um2 for offset} 0 -320 0 0 0.2 0.2 {}
+32/1 times scale, vcm carries
+1.5 times its offset} 0 -320 0 0 0.2 0.2 {}
 T {matches M1} 570 -392 0 0 0.2 0.2 {}
-T {mirror load, L=2
-for matching} 80 -130 0 0 0.2 0.2 {}
+T {mirror load, 4/2 times
+scale for matching} 80 -130 0 0 0.2 0.2 {}
 T {matches M3} 620 -130 0 0 0.2 0.2 {}
 T {driver, two M3
 copies for 10 uA} 1340 -130 0 0 0.2 0.2 {}
@@ -110,23 +113,23 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -480 0 0 {name=ML L=2 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -340 0 0 {name=M1 L=1 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -340 0 0 {name=M1 L='scale' W='32*scale' nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -340 0 1 {name=M2 L=1 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -340 0 1 {name=M2 L='scale' W='32*scale' nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -120 0 1 {name=M3 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 280 -120 0 1 {name=M3 L='2*scale' W='4*scale' nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 520 -120 0 0 {name=M4 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 520 -120 0 0 {name=M4 L='2*scale' W='4*scale' nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -120 0 0 {name=M7 L=2 W=4 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -120 0 0 {name=M7 L='2*scale' W='4*scale' nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

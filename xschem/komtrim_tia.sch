@@ -67,13 +67,15 @@ T {feedback network} 20 -270 0 0 0.3 0.3 {}
 T {cmfb integrator} 760 -270 0 0 0.3 0.3 {}
 T {mirror output, same size as mcd} 870 -180 0 0 0.2 0.2 {}
 T {mirror diode, pmos so that vr
-can rise to vdd - 0.2 v} 1330 -180 0 0 0.2 0.2 {}
+can rise to vdd - 0.2 v. 72 um2 at
+w/l=0.5, its offset reaches voc at 2/3} 1330 -180 0 0 0.2 0.2 {}
 T {nmos pair takes its 0.9 v inputs
 with the tail's headroom at any supply.
 long and narrow for low gm, so the
 integral path crosses under the
 proportional path far below the
-first-stage cm pole} 910 320 0 0 0.2 0.2 {}
+first-stage cm pole. 64 um2 for the
+voc offset, w/l=0.25 keeps gm/ci} 910 320 0 0 0.2 0.2 {}
 T {vcm side, same size as mca} 1330 100 0 0 0.2 0.2 {}
 T {integrator tail, 1:1 with mnb,
 3.2 ua} 1200 240 0 0 0.2 0.2 {}
@@ -526,19 +528,19 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 1 {name=MNT L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 60 0 1 {name=MCA L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 60 0 1 {name=MCA L=16 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 60 0 0 {name=MCB L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 60 0 0 {name=MCB L=16 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -100 0 0 {name=MCD L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -100 0 0 {name=MCD L=12 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -100 0 1 {name=MCM L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -100 0 1 {name=MCM L=12 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -9,7 +9,7 @@ rref vref_s VREF 10k
 
 xopv VDD 0 fb_v2i VREF opout_v2i ib_opv komtrim_opamp
 xv2i VDD 0 VREF opout_v2i fb_v2i GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0 iref komtrim_v2i
-xopc VDD 0 VREF fb_vcm opout_vcm ib_opc komtrim_opamp
+xopc VDD 0 VREF fb_vcm opout_vcm ib_opc komtrim_opamp scale=3
 xvcm VDD 0 fb_vcm opout_vcm vcm komtrim_vcmref
 xbias VDD 0 iref vbn vcn ib_tia ib_opv ib_opc komtrim_bias
 cw_vbn vbn 0 40f

@@ -14,16 +14,14 @@ The figures before are from `signoff run` at b6885bf (loop) and 1197559 (core_lo
 
 ## Pseudo-transient step
 
-The pseudo-transient later ran 40 us with a 1 us step, so that the common-mode integrator settles before each operating point. Outside the sign-off corners that stalled. With slow transistors and high resistors and capacitors the pseudo-transient had not finished after 20 minutes of CPU at 27 C, 1.62 V, code 0 (GTRIM 0, OTRIM -31), with the core of 43a0f40 and with the redrawn one alike, and at -40 C, 1.98 V, code 128 it stalled again with a 200 ns step. A plain transient from the same cold start with steps of at most 200 ns settled in 31 s and 41 s, with Voc alternating by 0.1 mV from step to step, the ringing of the trapezoidal rule. The bench now skips Newton before the pseudo-transient (`optran 1 0 0 200n 40u 0`), which finished at both points.
+The pseudo-transient later ran 40 us with a 1 us step, so that the common-mode integrator settles before each operating point. Outside the sign-off corners that stalled or failed, with the core of 43a0f40 and with the redrawn one alike. With slow transistors and high resistors and capacitors it had not finished after 20 minutes of CPU at 27 C, 1.62 V, code 0 (GTRIM 0, OTRIM -31). A plain transient from the same cold start with steps of at most 200 ns settled there in 31 s, with Voc alternating by 0.1 mV from step to step, the ringing of the trapezoidal rule. Shorter steps and a first Newton try were then tried on the operating points of the loop deck, each at the points where the one before had stalled.
 
-| point, `signoff sim signoff/komtrim.toml loop` at c81fd90 | optran | pm_dm, pm_cm | time of one run |
-|---|---|---|---|
-| tt, 125 C, 1.98 V, GTRIM 31, OTRIM -31 | 0 0 0 1u 40u 0 | 75.163, 68.997 deg | about 70 s (range sweep) |
-| same | 0 0 0 100n 40u 0 | 75.196, 69.024 deg | 129 s |
-| same | 1 0 0 200n 40u 0 | 75.199, 69.006 deg | 85 s |
-| ss_hot, 27 C, 1.62 V, GTRIM 0, OTRIM -31 | 0 0 0 1u 40u 0 | stalled | over 20 min |
-| same | 1 0 0 200n 40u 0 | 78.249, 73.822 deg | 116 s |
-| ss_hot, -40 C, 1.98 V, GTRIM 0, OTRIM -31 | 0 0 0 200n 40u 0 | stalled | over 10 min |
-| same | 1 0 0 200n 40u 0 | 68.011, 73.064 deg | 153 s |
+| optran | tt, 125 C, 1.98 V, GTRIM 31, OTRIM -31 | ss_hot, 27 C, 1.62 V, GTRIM 0, OTRIM -31 | ss_hot, -40 C, 1.98 V, GTRIM 0, OTRIM -31 | ss_hot, -40 C, 1.98 V, GTRIM 0, OTRIM 31 |
+|---|---|---|---|---|
+| 0 0 0 1u 40u 0 | pm_cm 68.997 deg | stalled | stalled | |
+| 0 0 0 200n 40u 0 | pm_cm 69.035 deg, 94 s | finished | stalled | |
+| 0 0 0 100n 40u 0 | pm_cm 69.024 deg, 129 s | finished | pm_cm 73.065 deg | finished |
+| 1 0 0 200n 40u 0 | pm_cm 69.006 deg, 85 s | pm_cm 73.822 deg, 116 s | pm_cm 73.064 deg, 153 s | code 0 failed (timestep too small) |
+| 1 0 0 100n 40u 0 | | | | finished, three operating points in 59 s |
 
-The times are wall-clock on a machine loaded by other runs.
+The bench now uses `optran 1 0 0 100n 40u 0`: Newton first, then the pseudo-transient in steps of at most 100 ns. The loop runs of the whole range (crossings.md) and of CI use it. Times are wall-clock times of one loop run, or of the operating points alone where so stated, on a machine loaded by other runs.
