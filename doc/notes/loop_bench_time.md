@@ -14,14 +14,16 @@ The figures before are from `signoff run` at b6885bf (loop) and 1197559 (core_lo
 
 ## Pseudo-transient step
 
-The pseudo-transient later ran 40 us with a 1 us step, so that the common-mode integrator settles before each operating point. Outside the sign-off corners that stalled or failed, with the core of 43a0f40 and with the redrawn one alike. With slow transistors and high resistors and capacitors it had not finished after 20 minutes of CPU at 27 C, 1.62 V, code 0 (GTRIM 0, OTRIM -31). A plain transient from the same cold start with steps of at most 200 ns settled there in 31 s, with Voc alternating by 0.1 mV from step to step, the ringing of the trapezoidal rule. Shorter steps and a first Newton try were then tried on the operating points of the loop deck, each at the points where the one before had stalled.
+The pseudo-transient runs 40 us with a 1 us step (`optran 0 0 0 1u 40u 0`), so that the common-mode integrator settles before each operating point. It finishes at the five sign-off corners and at fast transistors, 125 C, but not at every point of the range around them. With slow transistors and high resistors and capacitors it had not finished after 20 minutes of CPU at 27 C, 1.62 V, code 0 (GTRIM 0, OTRIM -31), with the core of 43a0f40 and with the redrawn one alike. A plain transient from the same cold start with steps of at most 200 ns settled there in 31 s, with Voc alternating by 0.1 mV from step to step, the ringing of the trapezoidal rule.
 
-| optran | tt, 125 C, 1.98 V, GTRIM 31, OTRIM -31 | ss_hot, 27 C, 1.62 V, GTRIM 0, OTRIM -31 | ss_hot, -40 C, 1.98 V, GTRIM 0, OTRIM -31 | ss_hot, -40 C, 1.98 V, GTRIM 0, OTRIM 31 |
+Shorter steps and a first Newton try were tried on the operating points of the loop deck. Each cured the points where the one before had stalled and failed elsewhere.
+
+| optran | tt, 125 C, 1.98 V, GTRIM 31, OTRIM -31 | ss_hot, 27 C, 1.62 V, GTRIM 0, OTRIM -31 | ss_hot, -40 C, 1.98 V, GTRIM 0, OTRIM +-31 | sign-off corners |
 |---|---|---|---|---|
-| 0 0 0 1u 40u 0 | pm_cm 68.997 deg | stalled | stalled | |
-| 0 0 0 200n 40u 0 | pm_cm 69.035 deg, 94 s | finished | stalled | |
-| 0 0 0 100n 40u 0 | pm_cm 69.024 deg, 129 s | finished | pm_cm 73.065 deg | finished |
-| 1 0 0 200n 40u 0 | pm_cm 69.006 deg, 85 s | pm_cm 73.822 deg, 116 s | pm_cm 73.064 deg, 153 s | code 0 failed (timestep too small) |
-| 1 0 0 100n 40u 0 | | | | finished, three operating points in 59 s |
+| 0 0 0 1u 40u 0 | pm_cm 68.997 deg | stalled | stalled | every run finished (CI at e2dae4a) |
+| 0 0 0 200n 40u 0 | pm_cm 69.035 deg, 94 s | finished | stalled at OTRIM -31 | not run |
+| 0 0 0 100n 40u 0 | pm_cm 69.024 deg, 129 s | finished | finished | not run |
+| 1 0 0 200n 40u 0 | pm_cm 69.006 deg, 85 s | pm_cm 73.822 deg | OTRIM -31 finished, OTRIM 31 failed at code 0 (timestep too small) | not run |
+| 1 0 0 100n 40u 0 | | | finished | ss_hot_rlow, GTRIM 0, OTRIM -31 failed at every operating point (timestep too small), tt, GTRIM 16 and 31, OTRIM -31 stalled at code 255 (clean clone of 3c0bb9f) |
 
-The bench now uses `optran 1 0 0 100n 40u 0`: Newton first, then the pseudo-transient in steps of at most 100 ns. The loop runs of the whole range (crossings.md) and of CI use it. Times are wall-clock times of one loop run, or of the operating points alone where so stated, on a machine loaded by other runs.
+The bench keeps the 1 us step that CI has run at every corner. The points of the range where it stalls are listed in signoff/pending and in crossings.md. Solving them needs an operating point that does not start cold before every ac analysis, which ngspice does not offer, or a bench that retries with another pseudo-transient when one fails. Times are wall-clock times of one loop run on a machine loaded by other runs.
