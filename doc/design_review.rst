@@ -6,7 +6,8 @@ from kit parameters. A second reading of the plan added cases R1 to R5, the work
 mismatch added C1 to C5, and the changed core was reviewed again (T1 to T4). The sweep of the trim
 procedure on the model found M1, and a reviewer with no part in the model, the trim change, the
 logic bench and the flow found M2 to M7. A reading of the drawn core's loop files and of the plan
-for the drawn macro found D1 to D3. Each finding below gives the failing case, its severity,
+for the drawn macro found D1 to D3, and the review of the redesigned common-mode loop and of the
+plan for the analog part found 33, 35 and 36, numbered as in that review. Each finding below gives the failing case, its severity,
 the fix, and the bench or row that covers it. The status column says what the last recorded run
 showed. Every figure is from the schematic at the typical corner unless the row says otherwise.
 
@@ -363,4 +364,44 @@ showed. Every figure is from the schematic at the typical corner unless the row 
        own tests (doc/notes/carry_glitch.md).
      - carry (row carry_glitch at 0.5 LSB)
      - carry_glitch 0.430 mV at most (ff_cold), 3.2 to 4.5 mV ns of area (CI run at e2dae4a).
+   * - 33
+     - The core labelled every port in one field of spines on its left edge, with SUMP and SUMN
+       behind VR, VCM and the sense taps, so the summing lines of an abutted array would cross
+       the nets of the common-mode loop.
+     - moderate
+     - SUMP and SUMN are the outermost spines of the right edge, between two VSS spines, and
+       every other port stays on the left (doc/notes/tia_layout.md). SUMP no longer couples to
+       GP (13.8 fF before, 1.4 fF after) or VR.
+     - drc, lvs and core_loop of komtrim_tia.toml, loop and every whole-DAC bench on the
+       extracted core
+     - DRC and LVS clean and core_loop met at every corner at 11bd0c8 (core_pm_cm 70.8 deg,
+       core_pm_dm 71.1 deg); the loop at ff, 125 C, 1.98 V moved by under 0.2 deg with the
+       re-pin. The clean-clone CI run of e6db59e had not finished when this was written.
+   * - 35
+     - With fast transistors, low resistors and 125 C the common-mode margin fell to 45.5 deg
+       (1.98 V, GTRIM 31, OTRIM 31) on the extracted core, and the trim extremes cost 5 to
+       6.5 deg more there than at 27 C. No corner holds that point.
+     - serious
+     - The replica pair's tail node feeds a current in proportion to the rate of change of the
+       summing nodes into VG, and at 125 C the diode node turns it into 11.5 to 23 deg of lag at
+       the crossover (doc/notes/tia_cm_fast_hot.md). The diode branch (MT3, MD and the sense
+       strings) is scaled by two, which halves that impedance and keeps the proportional gain.
+       The range around the corners was swept once (doc/notes/crossings.md).
+     - loop (rows pm_cm_fast_hot, pm_dm_fast_hot, pm_cm, pm_dm, cm_phase_floor), core_loop
+     - Extracted core at 11bd0c8: pm_cm 63.7 deg, pm_dm 72.4 deg and cm_phase_floor 64.1 deg at
+       least at ff, 125 C, both supplies, nine trims; 66.3 deg pm_cm at the worst of those
+       points on e6db59e. The range was swept at tt only, and the loop bench stalls at slow
+       transistors with high resistors at 27 C and -40 C (signoff/pending).
+   * - 36
+     - Output common mode under mismatch: the 8 samples of CI gave a sample sigma of 5.2 mV
+       against the 5 mV budget, and the integrator pair and its mirror put their offset whole
+       on Voc.
+     - moderate
+     - Contributions found by stepping a gate or body source of each device: the VCM op-amp's
+       pair and loads and the integrator's mirror and pair carried all but 0.5 mV. The
+       integrator pair is 4/16, its mirror 6/12, and the VCM op-amp is three times the area of
+       the v2i one on a scale parameter (doc/notes/tia_vocm_sigma.md).
+     - dcsweep (rows vocm_mismatch_low, vocm_mismatch_high), 30 samples outside CI
+     - sigma(Voc) 1.79 mV over 30 samples at tt (6.54 mV before), Voc 0.8974 to 0.9053 V, on
+       c96efdd with the new sizes; not run again with the doubled diode branch.
 

@@ -118,7 +118,7 @@ and `tools/logic_spice.py` into `build/logic/`.
 
 | cell | ports |
 |---|---|
-| komtrim_opamp | VDD VSS INP INN OUT IB |
+| komtrim_opamp | VDD VSS INP INN OUT IB, parameter scale |
 | komtrim_v2i | VDD VSS VREF OPOUT FB GTRIM4..0 IREF |
 | komtrim_vcmref | VDD VSS FB OUT VCM |
 | komtrim_bias | VDD VSS IREF VBN VCN IB_TIA IB_OPV IB_OPC |

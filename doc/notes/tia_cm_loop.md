@@ -7,8 +7,8 @@ The common-mode loop of the core has two paths into the first-stage loads. The p
 | devices | size | reason |
 |---|---|---|
 | MXD1, MXD2 (diodes on X1, X2), MXC1, MXC2 (cross-coupled) | nfet_01v8 2/2 | in differential mode the diode and the cross-coupled device of a node cancel, in common mode they add, so X1 and X2 see about 1/(2 gm) in common mode while the differential gain stays. The common-mode pole of X1 and X2 moves from 4.5 kHz to well above the integral path's crossing. |
-| MCA, MCB | nfet_01v8_lvt 2/8 | NMOS pair on the 0.9 V inputs TM and VCM, so its tail keeps 0.16 V of V_DS at 1.42 V, ss, -40 C |
-| MCD, MCM | pfet_01v8_lvt 2/4 | mirror into VR, which can rise to VDD - 0.2 V |
+| MCA, MCB | nfet_01v8_lvt 4/16 | NMOS pair on the 0.9 V inputs TM and VCM, so its tail keeps 0.16 V of V_DS at 1.42 V, ss, -40 C. The area sets the spread of Voc (doc/notes/tia_vocm_sigma.md). |
+| MCD, MCM | pfet_01v8_lvt 6/12 | mirror into VR, which can rise to VDD - 0.2 V |
 | MT4, MNB, MNT, MNH | pfet 2/1, nfet 4/2, 4/2, 16/2 | MT4's 3.5 uA is turned into an NMOS bias NB for the integrator tail (3.2 uA) and the detector tail (15 uA) |
 | MHB, MHA, MHD, MHP1, MHP2 | nfet_01v8_lvt 32/1 and 0.5/1, pfet_01v8_lvt 2/1 | NMOS detector. MHA carries almost nothing until TM is about 0.15 V above VCM, and its current is mirrored into X1 and X2 to lift the drivers out of the state with both outputs high. |
 | M1, M2, M3A, M3B | pfet_01v8_lvt 160/0.75, 80/0.75 | the shorter channel lowers the threshold of the lvt pair, so S1 stays 0.14 V below VDD at 1.42 V, ss, -40 C, and the tails keep 80 % of their current. A shorter channel costs the first stage its gain at ff, 125 C, 1.62 V. |

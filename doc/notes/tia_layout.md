@@ -19,8 +19,8 @@ Multiplied devices of the schematic are drawn as fingers of the same unit, and L
 | feedback and tap string | RT1 to RT8, RF1, RF2, RS1 (two units) | res_high_po_1p41, L = 19.15 um | one row of 14 units, `D RT1 RT2 RT3 RT4 RF1 RS1 RS1 RF2 RT5 RT6 RT7 RT8 D`, mirrored about RS1 |
 | nulling resistors | RZ1, RZ2 | res_high_po_1p41, L = 18 um | `D RZ1 RZ2 D` |
 | feedback capacitors | CF1, CF2 (4 plates each) | cap_mim_m3_1 25 x 25 um | crossed over two rows, `CF1 CF2 CF1 CF2` below `CF2 CF1 CF2 CF1` |
-| integrator pair | MCA, MCB (2 cells each) | nfet_01v8_lvt 1/8 | `D MCA MCB MCB MCA D` |
-| integrator mirror | MCD, MCM | pfet_01v8_lvt 2/4 | side by side, same orientation |
+| integrator pair | MCA, MCB (2 cells each) | nfet_01v8_lvt 2/16 | `D MCA MCB MCB MCA D` |
+| integrator mirror | MCD, MCM | pfet_01v8_lvt 6/12 | side by side, same orientation |
 | common-mode load | MXD1, MXC2, MXC1, MXD2 | nfet_01v8 2/2 | in that order, diode and cross-coupled devices alternating |
 | detector lift mirror | MHP1, MHD, MHP2 | pfet_01v8_lvt 2/1 | the diode between its two outputs, MHA and MHB beside them |
 | first-stage loads | ML1, MD, ML2 | nfet_01v8_lvt 16/4 as two fingers (MD 32/4 as four) | MD between the loads, drivers MN1 and MN2 (nfet_01v8_lvt) outside them |
