@@ -28,7 +28,13 @@ set by the production trim procedure in `komtrim/trim.py`.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` at commit e2dae4a (43.3 minutes on 8
+The core has changed since the run that made the table below: the common-mode diode branch is
+doubled for the margin with fast transistors at 125 C (doc/notes/tia_cm_fast_hot.md), the
+integrator and the VCM op-amp are larger for the spread of Voc (doc/notes/tia_vocm_sigma.md), and
+SUMP and SUMN are pinned on the right edge. The locked rows pm_dm_fast_hot and pm_cm_fast_hot
+(ff, 125 C, both supplies, every trim extreme) were added. A clean-clone run of the changed core
+was started at e6db59e and had not finished when this was written, so its figures are in the
+notes named above and not yet in the table. The figures below come from the clean-clone `.ci/run` at commit e2dae4a (43.3 minutes on 8
 cores, rc 0, with an empty HOME; 165 Python tests passed): one whole `signoff run
 signoff/komtrim.toml`, with the tia drawn and extracted (Magic, C only) and every other leaf cell
 as its schematic with estimated wire loads, which ended SIGNOFF PASS with 38 of 38 rows met and
@@ -94,8 +100,9 @@ loop), pm_dm at ff_cold (62.7 deg), sum_excursion at ss_hot_rlow (11.9 mV) and g
 ff_cold, 125 C, 1.62 V (-0.70 %). The common-mode unity gain is 2.0 MHz at ss_hot, so ugf_ratio
 (a stretch row) is missed by more than before (doc/notes/tia_cm_loop.md). The loop and noise
 benches reach their operating point through a pseudo-transient first
-(doc/notes/loop_bench_time.md), which signoff notes. `signoff/pending`, which CI prints, lists no
-row. doc/datasheet.md is the reference manual.
+(doc/notes/loop_bench_time.md), which signoff notes. `signoff/pending`, which CI prints, lists
+the array configuration's row, the blocks not drawn yet and the runs of the range around the
+corners that have not been made. doc/datasheet.md is the reference manual.
 
 ## Ports
 

@@ -116,8 +116,11 @@ results-tables`) writes the table from the run's reports.
 | core_pm_dm | Phase margin of the differential loop of the core alone, extracted | at least 55 deg | 72.4058 deg | 71.0819 deg (ff_cold) | extracted core alone | met |
 | core_pm_cm | Phase margin of the common-mode loop of the core alone, extracted | at least 55 deg | 71.194 deg | 64.5448 deg (ss_hot) | extracted core alone | met |
 
-Every binding row is met. The stretch rows settle_fast and ugf_ratio are missed, and
-signoff/pending lists no row.
+In that run every binding row was met and the stretch rows settle_fast and ugf_ratio were
+missed. The core has changed since (doc/notes/tia_cm_fast_hot.md, doc/notes/tia_vocm_sigma.md),
+the rows pm_dm_fast_hot and pm_cm_fast_hot were added, and the table has not been written again
+from a run of the changed core. signoff/pending lists the array configuration's row, the blocks
+not drawn yet and the runs of the range around the corners that have not been made.
 
 ## Transfer
 
