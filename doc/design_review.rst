@@ -403,5 +403,6 @@ showed. Every figure is from the schematic at the typical corner unless the row 
        the v2i one on a scale parameter (doc/notes/tia_vocm_sigma.md).
      - dcsweep (rows vocm_mismatch_low, vocm_mismatch_high), 30 samples outside CI
      - sigma(Voc) 1.79 mV over 30 samples at tt (6.54 mV before), Voc 0.8974 to 0.9053 V, on
-       c96efdd with the new sizes; not run again with the doubled diode branch.
+       c96efdd with the new sizes; on e6db59e the 8 samples of CI's dcsweep gave Voc 0.8984 to
+       0.9042 V and a sample sigma of 1.91 mV, read from that run before it had finished.
 

@@ -74,4 +74,4 @@ Thirty mismatch samples at tt with the project's seeds, the extracted core and t
 | c96efdd, 30 samples | 6.54 mV | 0.8899 V | 0.9159 V |
 | c96efdd with the sizes below, 30 samples | 1.79 mV | 0.8974 V | 0.9053 V |
 
-The rows vocm_mismatch_low and vocm_mismatch_high hold with 22 mV and 20 mV to spare. The 30 samples were not run again on 3c0bb9f, whose diode branch is twice as large; its CI run has the 8 samples of those rows. The highop bench gives the same Voc as the mean of the sweep within 0.04 mV for a sample, and over the same 30 samples on the schematic it gave 5.47 mV before and 1.75 mV after. The new sizes draw other random numbers for every device, so the two sets of samples are not the same dice. The before and after figures each lie within the spread that 30 samples allow about the predicted 6.21 and 2.24 mV.
+The rows vocm_mismatch_low and vocm_mismatch_high hold with 22 mV and 20 mV to spare. The 30 samples were not run again on 3c0bb9f, whose diode branch is twice as large. The dcsweep runs of a clean-clone CI run of e6db59e (the circuit of 3c0bb9f), read from their logs before that run had finished as a whole, gave Voc 0.8984 to 0.9042 V over the 8 samples of those rows, with a sample sigma of 1.91 mV of each sample's midpoint between its lowest and highest Voc. The highop bench gives the same Voc as the mean of the sweep within 0.04 mV for a sample, and over the same 30 samples on the schematic it gave 5.47 mV before and 1.75 mV after. The new sizes draw other random numbers for every device, so the two sets of samples are not the same dice. The before and after figures each lie within the spread that 30 samples allow about the predicted 6.21 and 2.24 mV.
