@@ -4,11 +4,11 @@
 Usage: tools/vocm_sensitivity.py RUN_FOLDER WORK_FOLDER [--jobs N] [--step V] [--only PATTERN] [--reuse]
 
 RUN_FOLDER is the tt run of `signoff sim signoff/komtrim.toml highop --corner tt --schematic`
-(for example /tmp/highop/spec/highop/tt), whose run.sp and cells.spice are reused. Every MOS of
-komtrim_tia, of the VCM op-amp and of komtrim_bias gets a source in series with its gate, and every
-resistor of the tap string and of komtrim_vcmref a source in series with its body. Each source is
-stepped on its own from an operating point, and the change of Voc is scaled by the device's sigma
-from the kit's mismatch terms. Prints one line per device and the sum of each group.
+(for example /tmp/highop/spec/highop/tt), whose run.sp and cells.spice are reused. The delvto of
+every MOS of komtrim_tia, of the VCM op-amp and of komtrim_bias is stepped on its own from an
+operating point, and so is a source in series with every resistor of the tap string and of
+komtrim_vcmref. The change of Voc is scaled by the device's sigma from the kit's mismatch terms.
+Prints one line per device and the sum of each group.
 """
 
 import argparse
@@ -109,11 +109,9 @@ def instrument(text, scale):
             continue
         name = line.split()[0][1:].lower()
         if match := MOS.match(line):
-            device, drain, gate, source, body, model, params = match.groups()
-            node = f"g_{name}"
-            out.append(f"{device} {drain} {node} {source} {body} sky130_fd_pr__{model} {params}")
-            out.append(f"vm_{name} {node} {gate} dc 0")
-            devices.append((cell, name, f"vm_{name}", "mos", mos_sigma(model, params), 0))
+            model, params = match[6], match[7]
+            out.append(line)
+            devices.append((cell, name, f"x{name}.msky130_fd_pr__{model}", "mos", mos_sigma(model, params), 0))
         elif (match := RES.match(line)) and (cell != "komtrim_tia" or name.startswith("rt")):
             device, end_a, end_b, body, kind, params = match.groups()
             node = f"r_{name}"
@@ -137,11 +135,18 @@ def deck(run_text, sources, step):
     tail = run_text.split(".endc", 1)[1]
     control = [".option reltol=1e-6", ".control", "op", "let voc = (v(OUTP) + v(OUTN))/2", 'echo "base = $&voc"']
     for path, source in sources:
-        key = f"{path}.{source}"
-        control += [f"let current = v.{key}#branch", f'echo "i_{key} = $&current"']
+        if source.startswith("vm_"):
+            control += [f"let current = v.{path}.{source}#branch", f'echo "i_{path}.{source} = $&current"']
     for path, source in sources:
-        control += [f"alter v.{path}.{source} dc={step}", "op", "let voc = (v(OUTP) + v(OUTN))/2",
-                    f'echo "{path}.{source} = $&voc"', f"alter v.{path}.{source} dc=0"]
+        key = f"{path}.{source}"
+        if source.startswith("vm_"):
+            step_on, step_off = [f"alter v.{key} dc={step}"], [f"alter v.{key} dc=0"]
+        else:
+            # the kit draws its threshold mismatch into delvto, so that is what is stepped
+            step_on = [f"let shift = @m.{key}[delvto]", "set nominal = $&shift", f"let shift = shift + {step}",
+                       f"alter @m.{key}[delvto] = $&shift"]
+            step_off = [f"alter @m.{key}[delvto] = $nominal"]
+        control += [*step_on, "op", "let voc = (v(OUTP) + v(OUTN))/2", f'echo "{key} = $&voc"', *step_off]
     return body + "\n".join(control) + "\n.endc" + tail
 
 
