@@ -22,7 +22,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from komtrim import post  # noqa: E402
+from komtrim import ngspice, post  # noqa: E402
 
 CELLS = ("komtrim_opamp", "komtrim_vcmref", "komtrim_tia", "komtrim_v2i", "komtrim_bias", "komtrim_otrim",
          "komtrim_csc", "komtrim_swdrv")
@@ -56,8 +56,9 @@ def one_cell(sample, cell, work, init):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(init), "OMP_NUM_THREADS": "1"})
     (folder / "run.log").write_text(done.stdout + done.stderr)
+    ngspice.check(str(folder), done.returncode, folder / "run.log")
     match = VOC.search(done.stdout)
-    if done.returncode or not match:
+    if not match:
         raise RuntimeError(f"no Voc from {folder}")
     return float(match[1])
 
@@ -72,11 +73,13 @@ def main():
 
     folders = sorted(Path(args.out, "spec", args.bench).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     rows = []
+    unread = 0
     for folder in folders:
         try:
             rows.append((folder.name, *sample_voc(folder, args.bench)))
         except (post.MeasurementError, OSError, TypeError) as error:
             print(f"{folder.name}: {error}")
+            unread += 1
     print(f"{'sample':16} {'mean V':>9} {'min V':>9} {'max V':>9}")
     for name, mean, low, high in rows:
         print(f"{name:16} {mean:9.5f} {low:9.5f} {high:9.5f}")
@@ -95,6 +98,10 @@ def main():
             spreads.append(statistics.stdev([voc for (_, other), voc in zip(jobs, found) if other == cell]))
             print(f"{cell:16} {spreads[-1] * 1e3:9.2f}")
         print(f"{'root sum square':16} {sum(spread ** 2 for spread in spreads) ** 0.5 * 1e3:9.2f}")
+
+    # a sample that could not be read leaves the spread unproven
+    if unread or len(means) < 2:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

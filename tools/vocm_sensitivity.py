@@ -16,8 +16,12 @@ import math
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from komtrim import ngspice  # noqa: E402
 
 # kit mismatch terms (V um, or relative um), continuous/models_global.spice
 VTH_TERM = {
@@ -157,8 +161,7 @@ def run(folder, text, init, reuse=False):
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                               env=os.environ | {"SPICE_USERINIT_DIR": str(init), "OMP_NUM_THREADS": "1"})
         log.write_text(done.stdout + done.stderr)
-        if done.returncode:
-            raise RuntimeError(f"ngspice exited {done.returncode} in {folder}")
+        ngspice.check(str(folder), done.returncode, log)
     return {match[1]: float(match[2]) for match in re.finditer(r"^(\S+) = ([-+0-9.eE]+)$", log.read_text(), re.M)}
 
 
