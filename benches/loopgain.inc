@@ -15,8 +15,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 optran 0 0 0 1u 40u 0
+* each ac analysis below solves its own operating point, so no separate op is run
 save v(OUTP) v(OUTN) v(xdut.fbp) v(xdut.fbn) i(v.xdut.vbreakp) i(v.xdut.vbreakn)
-op
 
 set pm_dm = 1000
 set pm_cm = 1000

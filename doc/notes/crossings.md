@@ -41,24 +41,48 @@ Every block worked at every crossing, and every figure met its row. The least ma
 
 ## Range around the corners
 
-The fast transistors at 125 C, which no sign-off corner held, cost the common-mode loop its margin (doc/notes/tia_cm_fast_hot.md), and the locked rows pm_dm_fast_hot and pm_cm_fast_hot now run the loop bench there in CI. The range around the corners was then to be swept once for every loop and step figure: slow, typical and fast transistors with the passives of their corners, at -40, 27 and 125 C and at 1.62 and 1.98 V, with the trim extremes on the loop. Only part of it ran.
+The fast transistors at 125 C, which no sign-off corner held, cost the common-mode loop its margin (doc/notes/tia_cm_fast_hot.md), and the locked rows pm_dm_fast_hot and pm_cm_fast_hot now run the loop bench there in CI. The range around the corners was then swept once for every loop and step figure, on the extracted core of 12c5e70 (the circuit of e6db59e): slow, typical and fast transistors, each with the resistors and capacitors that the sign-off corners give it, at -40, 27 and 125 C and at 1.62 and 1.98 V.
 
-| run | circuit | points | pm_dm | pm_cm | cm_phase_floor |
-|---|---|---|---|---|---|
-| `signoff sim signoff/komtrim.toml loop --corner tt --at temp=-40,27,125 --at vdd=1.62,1.98 --at gtrim=0,16,31 --at otrim=-31,0,31 -j 5` | b9a4bad, extracted core | tt, six points, nine trims each | 63.2 deg (-40 C, 1.98 V, GTRIM 31, OTRIM 0) | 69.0 deg (125 C, 1.98 V, GTRIM 31, OTRIM -31) | 62.9 deg (-40 C, 1.98 V, GTRIM 31, OTRIM 0) |
-| `signoff sim signoff/komtrim.toml loop --corner ff_cold --at temp=125 --at vdd=1.62,1.98 --at gtrim=0,16,31 --at otrim=-31,0,31 -j 3` | 11bd0c8, the same core | ff, 125 C, both supplies, nine trims each | 72.4 deg (1.62 V) | 63.7 deg (1.98 V, GTRIM 31, OTRIM 31) | 64.1 deg (1.98 V) |
+    signoff sim signoff/komtrim.toml loop --corner tt,ss_hot,ss_hot_rlow,ss_cold,ff_cold --at temp=-40,27,125 --at vdd=1.62,1.98 --at gtrim=0,31 --at otrim=-31,0,31 --samples 0 -j 5
+    signoff sim signoff/komtrim.toml step --corner tt,ss_hot,ss_hot_rlow,ss_cold,ff_cold --at temp=-40,27,125 --at vdd=1.62,1.98 --samples 0 -j 2
 
-By temperature and supply, tt gave these least figures over its nine trims:
+`--at` replaces each corner's own temperature and supply, so a corner's name here stands for its transistors and passives only. The loop ran at the six trim extremes (GTRIM 0 and 31, each with OTRIM -31, 0 and 31): 180 runs, and every one finished. With the pseudo-transient of the committed bench (1 us steps) the loop deck stalls at some of these points (doc/notes/loop_bench_time.md), so the sweep ran in a copy of the project whose `benches/loopgain.inc` had `optran 0 0 0 100n 40u 0` in place of `optran 0 0 0 1u 40u 0` and was otherwise unchanged. That copy also still solved the separate operating point that the committed bench no longer solves, which reads nothing. At ss_cold, -40 C, 1.62 V (the corner's own point) its six trim points agree with the loop runs of the clean-clone CI run of e6db59e within 0.01 deg on pm_dm and cm_phase_floor and within 0.1 deg on pm_cm.
 
-| tt | pm_dm | pm_cm | cm_phase_floor |
-|---|---|---|---|
-| -40 C, 1.62 V | 65.5 deg | 71.7 deg | 63.7 deg |
-| -40 C, 1.98 V | 63.2 deg | 71.9 deg | 62.9 deg |
-| 27 C, 1.62 V | 72.1 deg | 72.6 deg | 67.0 deg |
-| 27 C, 1.98 V | 69.9 deg | 72.4 deg | 65.3 deg |
-| 125 C, 1.62 V | 74.7 deg | 69.5 deg | 68.5 deg |
-| 125 C, 1.98 V | 74.6 deg | 69.0 deg | 67.4 deg |
+### Loop
 
-At tt the differential loop has its least margin cold and at the high supply, as at ff_cold, and the common-mode loop hot, as with fast transistors. b9a4bad has the doubled diode branch but not the larger integrator and VCM op-amp of 3c0bb9f. The final core (3c0bb9f) was run at tt at seven of those points, each at GTRIM 0 with OTRIM -31 or 31, with the bench's pseudo-transient of that commit (100 ns steps after a first Newton try) before the run was stopped. It gave cm_phase_floor 57.7 deg at -40 C, 1.98 V, OTRIM 31, and 58.2 deg at -40 C, 1.62 V, OTRIM -31, against 63.1 and 63.7 deg at the same points before, so the larger integrator takes about 5 deg of floor in the cold. At e6db59e, ff, 125 C, 1.98 V, GTRIM 31, OTRIM 31 gave pm_cm 66.3 deg, pm_dm 74.3 deg and a floor of 63.5 deg.
+Least pm_dm / pm_cm / cm_phase_floor in deg over the six trim points; a sign-off corner's own point is in bold.
 
-What did not run: the loop with slow transistors at -40 and 27 C, and ss_cold and ff_cold away from their own points, because the loop bench's pseudo-transient stalls with slow transistors and high resistors at 27 C and -40 C (doc/notes/loop_bench_time.md). Every setting tried that cured those points failed at a sign-off corner, so the bench kept the one CI runs. The step bench over the range was started at e6db59e and stopped after two of its thirty points to leave the machine to the clean-clone CI run. Both are listed in signoff/pending. Whether the five corners hold the worst case is therefore shown for tt and for fast transistors at 125 C only: at tt the worst points lie at the ends of the temperature range, where ss_cold, ss_hot and ff_cold sit, and fast transistors at 125 C needed rows of their own.
+| transistors, passives | -40 C, 1.62 V | -40 C, 1.98 V | 27 C, 1.62 V | 27 C, 1.98 V | 125 C, 1.62 V | 125 C, 1.98 V |
+|---|---|---|---|---|---|---|
+| tt | 65.6 / 74.0 / 58.2 | 62.5 / 73.8 / 57.5 | 72.1 / 75.0 / 61.6 | 70.0 / 74.7 / 61.1 | 75.1 / 72.1 / 63.4 | 74.2 / 71.4 / 62.5 |
+| ss, res and cap high (ss_hot) | 66.2 / 74.7 / 59.0 | 62.2 / 74.4 / 57.3 | 73.8 / 75.6 / 61.4 | 70.8 / 75.3 / 60.6 | **77.7 / 75.0 / 63.0** | 76.1 / 74.6 / 62.2 |
+| ss, res low, cap high (ss_hot_rlow) | 70.3 / 75.9 / 63.3 | 66.9 / 75.5 / 60.1 | 76.4 / 75.9 / 65.0 | 74.4 / 75.6 / 63.3 | **77.9 / 71.2 / 66.0** | 77.1 / 70.0 / 64.6 |
+| ss, res and cap low (ss_cold) | **67.1 / 73.4 / 61.8** | 64.7 / 73.2 / 58.5 | 70.1 / 73.1 / 63.4 | 68.8 / 72.7 / 61.7 | 69.7 / 67.5 / 64.3 | 69.2 / 66.0 / 62.9 |
+| ff, res and cap low (ff_cold) | 65.1 / 73.6 / 59.0 | **62.9 / 73.3 / 58.7** | 69.9 / 74.1 / 62.9 | 68.6 / 73.8 / 62.4 | 72.3 / 67.2 / 64.2 | 72.1 / 66.2 / 63.2 |
+
+| figure | limit | worst over the range | where | worst at the corners' own points |
+|---|---|---|---|---|
+| pm_dm | at least 55 deg | 62.2 deg | ss, res and cap high, -40 C, 1.98 V, GTRIM 31, OTRIM 0 | 62.9 deg (ff_cold) |
+| pm_cm | at least 55 deg | 66.0 deg | ss, res and cap low, 125 C, 1.98 V, GTRIM 31, OTRIM -31 | 71.2 deg (ss_hot_rlow) |
+| cm_phase_floor | at least 30 deg | 57.3 deg | ss, res and cap high, -40 C, 1.98 V, GTRIM 0, OTRIM -31 | 58.7 deg (ff_cold) |
+
+The five corners do not hold the worst case of the loops, but every point of the range meets its row with margin. The differential loop has its least margin cold and at the high supply with any transistors, where ff_cold sits and ss_hot's transistors give 0.7 deg less. The common-mode loop has its least margin hot with low resistors and capacitors, slow or fast transistors alike (66.0 and 66.2 deg at 1.98 V), which no corner holds; the locked row pm_cm_fast_hot holds the fast half of it. The common-mode floor is least cold, by 1.4 deg less than at ff_cold.
+
+### Step
+
+settle_ns and sum_dip_mv, at the full-scale step of the bench:
+
+| transistors, passives | -40 C, 1.62 V | -40 C, 1.98 V | 27 C, 1.62 V | 27 C, 1.98 V | 125 C, 1.62 V | 125 C, 1.98 V |
+|---|---|---|---|---|---|---|
+| tt | 146.2 ns, 68.4 mV | 146.1 ns, 66.6 mV | 150.7 ns, 77.2 mV | 150.5 ns, 76.1 mV | 159.6 ns, 86.8 mV | 159.2 ns, 86.8 mV |
+| ss, res and cap high (ss_hot) | 185.2 ns, 64.8 mV | 184.8 ns, 62.5 mV | 190.7 ns, 72.8 mV | 190.5 ns, 70.9 mV | **202.0 ns, 82.4 mV** | 201.7 ns, 79.9 mV |
+| ss, res low, cap high (ss_hot_rlow) | 139.8 ns, 69.5 mV | 139.3 ns, 67.4 mV | 143.8 ns, 79.0 mV | 143.5 ns, 77.4 mV | **151.9 ns, 88.4 mV** | 151.5 ns, 89.0 mV |
+| ss, res and cap low (ss_cold) | **110.5 ns, 75.7 mV** | 110.2 ns, 72.6 mV | 113.8 ns, 85.4 mV | 113.4 ns, 83.7 mV | 120.0 ns, 96.8 mV | 119.6 ns, 95.9 mV |
+| ff, res and cap low (ff_cold) | 111.5 ns, 74.2 mV | **111.5 ns, 72.3 mV** | 115.0 ns, 83.0 mV | 114.8 ns, 82.8 mV | 121.4 ns, 97.2 mV | 120.9 ns, 95.9 mV |
+
+| figure | limit | worst over the range | where | worst at the corners' own points |
+|---|---|---|---|---|
+| settle | at most 250 ns | 202.0 ns | ss_hot's own point (125 C, 1.62 V) | 202.0 ns (ss_hot) |
+| sum_excursion (sum_dip_mv) | at most 100 mV | 97.2 mV | ff, res and cap low, 125 C, 1.62 V | 88.4 mV (ss_hot_rlow) |
+
+Settling is held by ss_hot, whose high resistors and capacitors set the Rf Cf tail. The summing-node excursion is not: it is largest hot with low resistors and low capacitors, with fast or slow transistors (97.2 and 96.8 mV), 8.8 mV above the worst corner and 2.8 mV inside the row. The core of 43a0f40 gave 97.0 mV at the fast point, so neither change of the core moved it. It meets the row at every point, so no design change was made here; it is the thinnest margin of the range.

@@ -2,7 +2,7 @@
 
 With the extracted core in place, one loop run (three codes, differential and common mode, a voltage and a current injection each) took 1 to 4.5 minutes, and the 50 loop runs of a sign-off came to about 105 CPU minutes. Nearly all of it was spent on operating points. ngspice solves the operating point again from a cold start before every ac analysis, and for this circuit Newton, dynamic and true gmin stepping and source stepping mostly failed in turn before the pseudo-transient (optran) found the point. An operating point took about 50 s that way and the ac sweep itself about 3 s.
 
-`benches/loopgain.inc` now sets `optran 0 0 0 100n 10u 0`, so the pseudo-transient runs first, and uses klu. The sweep has 20 points a decade instead of 40.
+`benches/loopgain.inc` then set `optran 0 0 0 100n 10u 0`, so that the pseudo-transient ran first, and klu; the step and length it has now are in the next section. The sweep had 20 points a decade instead of 40 then; since cb23c95 it runs 40 a decade from 10 Hz, for the common-mode floor.
 
 | run | before | after |
 |---|---|---|
@@ -26,4 +26,20 @@ Shorter steps and a first Newton try were tried on the operating points of the l
 | 1 0 0 200n 40u 0 | pm_cm 69.006 deg, 85 s | pm_cm 73.822 deg | OTRIM -31 finished, OTRIM 31 failed at code 0 (timestep too small) | not run |
 | 1 0 0 100n 40u 0 | | | finished | ss_hot_rlow, GTRIM 0, OTRIM -31 failed at every operating point (timestep too small), tt, GTRIM 16 and 31, OTRIM -31 stalled at code 255 (clean clone of 3c0bb9f) |
 
-The bench keeps the 1 us step that CI has run at every corner. The points of the range where it stalls are listed in signoff/pending and in crossings.md. Solving them needs an operating point that does not start cold before every ac analysis, which ngspice does not offer, or a bench that retries with another pseudo-transient when one fails. Times are wall-clock times of one loop run on a machine loaded by other runs.
+### Why it stalls
+
+The stall is in the time-step control, not in the circuit. The loop deck of ss_hot at 27 C, 1.62 V, GTRIM 0, OTRIM -31 (from a run folder of the clean-clone run of e6db59e, with its control block replaced by a plain transient from the cold start, `uic`, saving the outputs to a raw file) gave:
+
+| transient | points | result |
+|---|---|---|
+| `tran 100n 40u 0 1u uic` | 146 to 40 us | finished, 2.4 s of analysis, Voc 0.8994 V at 40 us |
+| `tran 1u 40u 0 1u uic` | 1,433 to 14.4 us | stopped after 220 s: the outputs moved by about 10 nV between its last points, and its last ten steps were 4 to 67 ns long |
+| `tran 1u 8u 0 1u uic`, every node saved | 106 to 8 us | finished |
+
+`optran` sets both the step and the largest step of its transient to its step argument (ngspice's optran.c), and the step sets the first time step and the breakpoints after the start. So the pseudo-transient with a 1 us step follows the second row: the controller falls into a cycle of short steps at a steady state, and which trajectory it takes depends on the step and the stop time alike. The same three operating points that stalled at the 1 us step (ss_hot, 27 C, 1.62 V, OTRIM -31; -40 C, 1.98 V, OTRIM +-31) were tried with `.option method=gear` added: none of the six decks, trapezoidal or Gear, had finished its first operating point after 7.6 minutes of CPU, when they were stopped.
+
+The bench keeps the 1 us step that CI has run at every corner. Times in the table are wall-clock times of one loop run on a machine loaded by other runs. The range around the corners (doc/notes/crossings.md) was run once outside CI in a copy of the project with `optran 0 0 0 100n 40u 0`, the setting that finished at every stalled point above: all 180 of its runs finished, at about 2 to 4 minutes each with seven runs sharing the machine, against about 1 minute for a run of the committed bench alone.
+
+## No separate operating point
+
+The deck solved one operating point of its own before the twelve ac analyses (three codes, two modes, a voltage and a current injection), and nothing read it, since every ac analysis solves its operating point again. It was taken out, which leaves twelve pseudo-transients a run in place of thirteen. `signoff sim signoff/komtrim.toml loop --corner tt --at gtrim=16 --at otrim=0 -j 1` then ran its three points (27 C at 1.8 V, and the pm_*_fast_hot rows' 125 C at 1.62 and 1.98 V) in 3 min 11 s of CPU, and gave pm_dm 72.534 deg, pm_cm 74.901 deg and cm_phase_floor 61.233 deg at 27 C.
