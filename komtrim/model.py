@@ -323,7 +323,9 @@ def clocked_deck(title, includes, dut, codes, vdd, first=FIRST_CODE_S, reads=Non
              *bit_sources(codes, vdd, first=first), dut, "cloadp OUTP 0 2p", "cloadn OUTN 0 2p",
              ".control", "set num_threads=1", "save v(OUTP) v(OUTN)"]
     end = max(first_apply + len(codes) * HOLD_CODE_S, max(reads) + READ_BEFORE_S)
-    lines += [f"tran 0.2n {end + 10e-9:g} 0 1n", "let vod = v(outp) - v(outn)"]
+    # the readings fall in settled holds, so steps of up to 5 ns between the clock edges suffice;
+    # the edges are breakpoints of the pulse and pwl sources and are resolved at any largest step
+    lines += [f"tran 0.2n {end + 10e-9:g} 0 5n", "let vod = v(outp) - v(outn)"]
     for index, read in enumerate(reads):
         lines += [f"meas tran vod_{index} find vod at={read:g}",
                   f"meas tran early_{index} find vod at={read - EARLY_BEFORE_S + READ_BEFORE_S:g}"]

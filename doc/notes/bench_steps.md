@@ -9,3 +9,9 @@ The step deck's print step of 0.2 ns was also its largest step, since ngspice ta
 `make demo` still expected the 256 points of a .dc sweep and stopped on a fresh clone with 'demo: Vod: expected 256 values, got 1345'. It had no test, so nothing saw the change of deck. The demo now reads the staircase through komtrim.post, prints its progress, and finished in 3 min 43 s at 781305f. Its tests run its two decks in ngspice on a short case (the first six codes and the first full-scale step) and its parsing on waveforms shaped like the staircase.
 
 The demo then ran its two benches one after the other, and `make demo` took 237 s on a fresh clone. They now run at once, each in its own folder and its own single-threaded ngspice, and at 37cb4d2 `make demo` took 1 min 45 s on a fresh clone with a load average of 3 to 4.4 on the 8 cores. The step run sets that time (98 s, against 77 s for the sweep), and installing the packages and `make all` take about 12 s before it. The demo simulates the schematic core, so its settling and summing-node figures come out lower than the extracted core's in the sign-off run (145 ns and 71 mV at tt, against 153 ns and 84 mV), and its table names that view.
+
+## CI time after the core's changes
+
+The clean-clone `.ci/run` at b96c535 took 3,603 s (60.1 minutes, rc 0) on this 8-core machine with nothing else running, against the 60 minutes that the core's issue allowed. Its sign-off of komtrim took 3,339 s. The run folders' first and last file times give these wall-clock minutes summed over each bench's runs, with eight runs at a time: dcsweep 186.4 (58 runs), loop 84.2 (68), model 54.3 (5), trim 34.6 (32), step 18.2 (5), carry 17.9 (5), lowsupply 9.9, startup 9.2, highstart 7.4, idd 3.3, model_fit 2.5, noise 1.5, highop 1.2, flow 1.0, vi_loop 0.2; 431.8 in all, so the run is bound by its CPU.
+
+The model bench spent about ten minutes a corner in one clocked transient of the whole DAC in transistors through 24 codes, held to steps of 1 ns although it reads only settled holds. The clocked deck (`komtrim.model.clocked_deck`) now allows steps of 5 ns; the clock and code edges stay breakpoints of their sources. On the tt run's deck of that CI run, alone on the machine, the transistor run took 144 s against 330 s, with 4,728 time points against 14,831, and its 48 readings moved by 2.1e-5 LSB at most. `signoff sim signoff/komtrim.toml model --corner tt -j 1` then took 3 min 40 s and gave model_err_lsb 0.008256 (0.0082773 in the CI run) and model_err_bits_lsb 0.030251.
