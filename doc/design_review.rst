@@ -376,7 +376,9 @@ showed. Every figure is from the schematic at the typical corner unless the row 
        extracted core
      - DRC and LVS clean and core_loop met at every corner at 11bd0c8 (core_pm_cm 70.8 deg,
        core_pm_dm 71.1 deg); the loop at ff, 125 C, 1.98 V moved by under 0.2 deg with the
-       re-pin. The clean-clone CI run of e6db59e had not finished when this was written.
+       re-pin. Clean-clone CI run at c5cc99e: komtrim_tia SIGNOFF PASS (DRC and LVS clean, 64
+       devices, 59,991 um2; core_pm_cm 72.7 deg, core_pm_dm 71.0 deg at least), and every
+       whole-DAC row met on the extracted core.
    * - 35
      - With fast transistors, low resistors and 125 C the common-mode margin fell to 45.5 deg
        (1.98 V, GTRIM 31, OTRIM 31) on the extracted core, and the trim extremes cost 5 to
@@ -389,9 +391,12 @@ showed. Every figure is from the schematic at the typical corner unless the row 
        The range around the corners was swept once (doc/notes/crossings.md).
      - loop (rows pm_cm_fast_hot, pm_dm_fast_hot, pm_cm, pm_dm, cm_phase_floor), core_loop
      - Extracted core at 11bd0c8: pm_cm 63.7 deg, pm_dm 72.4 deg and cm_phase_floor 64.1 deg at
-       least at ff, 125 C, both supplies, nine trims; 66.3 deg pm_cm at the worst of those
-       points on e6db59e. The range was swept at tt only, and the loop bench stalls at slow
-       transistors with high resistors at 27 C and -40 C (signoff/pending).
+       least at ff, 125 C, both supplies, nine trims. Clean-clone CI run at c5cc99e: pm_cm
+       66.2 deg and pm_dm 72.0 deg at least at the pm_*_fast_hot points, pm_cm 71.1 deg and pm_dm
+       62.9 deg at least at the corners, cm_phase_floor 55.8 deg at least. The range around the
+       corners (ss, tt, ff, -40 to 125 C, 1.62 and 1.98 V, six trim extremes) was swept once:
+       pm_cm 66.0 deg, pm_dm 62.2 deg and cm_phase_floor 57.3 deg at least
+       (doc/notes/crossings.md).
    * - 36
      - Output common mode under mismatch: the 8 samples of CI gave a sample sigma of 5.2 mV
        against the 5 mV budget, and the integrator pair and its mirror put their offset whole
@@ -403,6 +408,7 @@ showed. Every figure is from the schematic at the typical corner unless the row 
        the v2i one on a scale parameter (doc/notes/tia_vocm_sigma.md).
      - dcsweep (rows vocm_mismatch_low, vocm_mismatch_high), 30 samples outside CI
      - sigma(Voc) 1.79 mV over 30 samples at tt (6.54 mV before), Voc 0.8974 to 0.9053 V, on
-       c96efdd with the new sizes; on e6db59e the 8 samples of CI's dcsweep gave Voc 0.8984 to
-       0.9042 V and a sample sigma of 1.91 mV, read from that run before it had finished.
+       c96efdd with the new sizes; the 8 samples of the clean-clone CI run at c5cc99e gave Voc
+       0.8984 to 0.9042 V (vocm_mismatch rows met) and a sample sigma of 1.91 mV
+       (tools/vocm_samples.py on that run's dcsweep folders).
 

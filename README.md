@@ -28,81 +28,79 @@ set by the production trim procedure in `komtrim/trim.py`.
 
 ## Results
 
-The core has changed since the run that made the table below: the common-mode diode branch is
-doubled for the margin with fast transistors at 125 C (doc/notes/tia_cm_fast_hot.md), the
-integrator and the VCM op-amp are larger for the spread of Voc (doc/notes/tia_vocm_sigma.md), and
-SUMP and SUMN are pinned on the right edge. The locked rows pm_dm_fast_hot and pm_cm_fast_hot
-(ff, 125 C, both supplies, every trim extreme) were added. A clean-clone run of the changed core
-was started at e6db59e and had not finished when this was written, so its figures are in the
-notes named above and not yet in the table. The figures below come from the clean-clone `.ci/run` at commit e2dae4a (43.3 minutes on 8
-cores, rc 0, with an empty HOME; 165 Python tests passed): one whole `signoff run
+The figures below come from the clean-clone `.ci/run` at commit c5cc99e (62.5 minutes on 8
+cores, rc 0, with an empty HOME; 174 Python tests passed): one whole `signoff run
 signoff/komtrim.toml`, with the tia drawn and extracted (Magic, C only) and every other leaf cell
-as its schematic with estimated wire loads, which ended SIGNOFF PASS with 38 of 38 rows met and
-its three planted faults caught, and one whole `signoff run signoff/komtrim_tia.toml` for the
-core's own rows, which ended SIGNOFF PASS. The tt column is the worst at the typical corner (27 C,
-1.8 V) over the trims, samples, ramps or supply and temperature points that the row runs there.
-The worst column is the worst over every corner of the row, with where it fell. `make
-results-tables` writes this table and the datasheet's from a run's reports
-(`tools/results_table.py`).
+as its schematic with estimated wire loads, which ended SIGNOFF PASS with 40 of 40 spec items passed and
+its three planted faults caught; one whole `signoff run signoff/komtrim_tia.toml` for the core's
+own rows, which ended SIGNOFF PASS; and `signoff run signoff/komtrim_array.toml`, which ended
+SIGNOFF OPEN on its pending row array_inl, since the array block is not drawn yet. The tt column
+is the worst at the typical corner (27 C, 1.8 V) over the trims, samples, ramps or supply and
+temperature points that the row runs there. The worst column is the worst over every corner of
+the row, with where it fell. `make results-tables` writes this table and the datasheet's from a
+run's reports (`tools/results_table.py`).
 
 | row | about | limit | tt | worst, where | view | status |
 |---|---|---|---|---|---|---|
-| function_tt | Untrimmed span, code 0 to 255, typical | 1.1714 to 1.2192 V | 1.18896 V | 1.18896 V (tt) | transistors, extracted core | met |
-| function_span | Untrimmed span within the gain trim's reach | 1.1594 to 1.2312 V | 1.18896 V | 1.18599 V (ss_hot_rlow) | transistors, extracted core | met |
-| dnl | abs DNL, every code | at most 0.5 LSB | 2.97e-04 LSB | 8.14e-04 LSB (ss_hot_rlow) | transistors, extracted core | met |
-| inl | abs INL, every code | at most 1 LSB | 0.0068059 LSB | 0.0172702 LSB (ss_hot_rlow) | transistors, extracted core | met |
-| dnl_mismatch | abs DNL over the mismatch run | at most 0.5 LSB | 0.10989 LSB | 0.10989 LSB (tt sample 5) | transistors, extracted core | met |
-| inl_mismatch | abs INL over the mismatch run | at most 1 LSB | 0.165028 LSB | 0.165028 LSB (tt sample 6) | transistors, extracted core | met |
-| vocm_low | Lowest output common mode over all codes and trim extremes | at least 0.875 V | 0.901121 V | 0.897674 V (ss_cold gtrim=31 otrim=-31) | transistors, extracted core | met |
-| vocm_high | Highest output common mode over all codes and trim extremes | at most 0.925 V | 0.90132 V | 0.902501 V (ff_cold gtrim=31 otrim=0) | transistors, extracted core | met |
-| settle | Full-scale step settling to 0.5 LSB, 2 pF per output | at most 250 ns | 151.245 ns | 202.821 ns (ss_hot) | transistors, extracted core | met |
-| settle_fast | Full-scale step settling, typical | at most 120 ns | 151.245 ns | 151.245 ns (tt) | transistors, extracted core | missed (stretch) |
-| pm_dm | Differential loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 70.9058 deg | 62.7432 deg (ff_cold gtrim=31 otrim=0) | transistors, extracted core | met |
-| pm_cm | Common-mode loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 71.0377 deg | 58.2643 deg (ss_hot_rlow gtrim=31 otrim=-31) | transistors, extracted core | met |
-| ugf_ratio | Common-mode over differential loop unity-gain frequency | at least 1 | 0.0349326 | 0.0314428 (ff_cold) | transistors, extracted core | missed (stretch) |
-| pm_v2i | Phase margin of each reference op-amp loop | at least 55 deg | 77.5473 deg | 69.551 deg (ss_cold) | transistors, extracted core | met |
-| startup | Start-up of the analog part after VDD reaches 90 %, 1 us and 1 ms ramps | at most 10 us | 3.92831 us | 5.23702 us (ss_hot ramp_us=1) | transistors, extracted core | met |
-| offset_trimmed | Mid-code offset after trim over the mismatch run | -0.5 to 0.5 LSB | -0.236197 LSB | -0.236197 LSB (tt sample 11) | transistors, extracted core | met |
-| offset_untrimmed | Mid-code offset before trim over the mismatch run | reported | 1.371 LSB | 1.371 LSB (tt sample 15) | transistors, extracted core | measured (stretch) |
-| gain_error | Gain error after trim at 27 C and 1.8 V, across supply and temperature | -1 to 1 % | -0.307058 % | -0.700746 % (ff_cold temp=125 vdd=1.62) | transistors, extracted core | met |
-| idd | Supply current at full-scale code | at most 1.5 mA | 0.833363 mA | 0.833363 mA (tt) | transistors, extracted core | met |
-| model_agreement | Verilog-A model against transistors, static output at 17 codes | at most 0.25 LSB | 0.00661333 LSB | 0.008832 LSB (ss_hot) | model and transistors | met |
+| function_tt | Untrimmed span, code 0 to 255, typical | 1.1714 to 1.2192 V | 1.18895 V | 1.18895 V (tt) | transistors, extracted core | met |
+| function_span | Untrimmed span within the gain trim's reach | 1.1594 to 1.2312 V | 1.18895 V | 1.186 V (ss_hot_rlow) | transistors, extracted core | met |
+| dnl | abs DNL, every code | at most 0.5 LSB | 2.96e-04 LSB | 8.14e-04 LSB (ss_hot_rlow) | transistors, extracted core | met |
+| inl | abs INL, every code | at most 1 LSB | 0.00681309 LSB | 0.01726 LSB (ss_hot_rlow) | transistors, extracted core | met |
+| dnl_mismatch | abs DNL over the mismatch run | at most 0.5 LSB | 0.10357 LSB | 0.10357 LSB (tt sample 3) | transistors, extracted core | met |
+| inl_mismatch | abs INL over the mismatch run | at most 1 LSB | 0.184044 LSB | 0.184044 LSB (tt sample 1) | transistors, extracted core | met |
+| vocm_low | Lowest output common mode over all codes and trim extremes | at least 0.875 V | 0.901164 V | 0.89836 V (ss_cold gtrim=31 otrim=-31) | transistors, extracted core | met |
+| vocm_high | Highest output common mode over all codes and trim extremes | at most 0.925 V | 0.901361 V | 0.902255 V (ff_cold gtrim=0 otrim=0) | transistors, extracted core | met |
+| settle | Full-scale step settling to 0.5 LSB, 2 pF per output | at most 250 ns | 150.522 ns | 202.017 ns (ss_hot) | transistors, extracted core | met |
+| settle_fast | Full-scale step settling, typical | at most 120 ns | 150.522 ns | 150.522 ns (tt) | transistors, extracted core | missed (stretch) |
+| pm_dm | Differential loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 71.104 deg | 62.9071 deg (ff_cold gtrim=31 otrim=0) | transistors, extracted core | met |
+| pm_cm | Common-mode loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 74.7137 deg | 71.1021 deg (ss_hot_rlow gtrim=31 otrim=31) | transistors, extracted core | met |
+| pm_dm_fast_hot | Differential loop phase margin, fast transistors, res and cap low, 125 C, both supply ends, codes 0, 128, 255, trim extremes | at least 55 deg |  | 71.9863 deg (ff_cold gtrim=16 otrim=0 temp=125 vdd=1.98) | transistors, extracted core | met |
+| pm_cm_fast_hot | Common-mode loop phase margin, fast transistors, res and cap low, 125 C, both supply ends, codes 0, 128, 255, trim extremes | at least 55 deg |  | 66.2486 deg (ff_cold gtrim=31 otrim=-31 temp=125 vdd=1.98) | transistors, extracted core | met |
+| ugf_ratio | Common-mode over differential loop unity-gain frequency | at least 1 | 0.0330144 | 0.0296675 (ff_cold) | transistors, extracted core | missed (stretch) |
+| pm_v2i | Phase margin of each reference op-amp loop | at least 55 deg | 76.8407 deg | 69.4323 deg (ss_cold) | transistors, extracted core | met |
+| startup | Start-up of the analog part after VDD reaches 90 %, 1 us and 1 ms ramps | at most 10 us | 4.07623 us | 5.4082 us (ss_hot ramp_us=1) | transistors, extracted core | met |
+| offset_trimmed | Mid-code offset after trim over the mismatch run | -0.5 to 0.5 LSB | 0.227524 LSB | 0.227524 LSB (tt sample 6) | transistors, extracted core | met |
+| offset_untrimmed | Mid-code offset before trim over the mismatch run | reported | 1.96519 LSB | 1.96519 LSB (tt sample 4) | transistors, extracted core | measured (stretch) |
+| gain_error | Gain error after trim at 27 C and 1.8 V, across supply and temperature | -1 to 1 % | -0.306121 % | -0.689803 % (ff_cold temp=125 vdd=1.62) | transistors, extracted core | met |
+| idd | Supply current at full-scale code | at most 1.5 mA | 0.863174 mA | 0.863174 mA (tt) | transistors, extracted core | met |
+| model_agreement | Verilog-A model against transistors, static output at 17 codes | at most 0.25 LSB | 0.008256 LSB | 0.00964267 LSB (ss_hot) | model and transistors | met |
 | logic_bench | Self-checking logic bench, failed checks | at most 0 | 0 | 0 (tt) | RTL and cell netlist | met |
 | logic_reset | Unknown outputs after reset | at most 0 | 0 | 0 (tt) | RTL and cell netlist | met |
 | flow_setup | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 47.3075 ns | 47.3075 ns (tt) | OpenROAD flow | met |
 | flow_hold | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.2053 ns | 0.2053 ns (tt) | OpenROAD flow | met |
 | flow_route | Violations after detailed routing | at most 0 | 0 | 0 (tt) | OpenROAD flow | met |
-| latch_hold | Largest move of a settled Vod between the CLK edge that registers a code and the edge that applies it | at most 2.34375 mV | 0.00653626 mV | 0.00686763 mV (ss_hot) | transistors, extracted core | met |
-| sum_excursion | Summing-node excursion during a full-scale step | at most 100 mV | 75.6107 mV | 88.0623 mV (ss_hot_rlow) | transistors, extracted core | met |
-| vocm_mismatch_low | Lowest output common mode over the 256-code sweep, each mismatch sample | at least 0.875 V | 0.894402 V | 0.894402 V (tt sample 1) | transistors, extracted core | met |
-| vocm_mismatch_high | Highest output common mode over the 256-code sweep, each mismatch sample | at most 0.925 V | 0.911171 V | 0.911171 V (tt sample 5) | transistors, extracted core | met |
-| gain_error_rlow | Gain error after trim at 27 C and 1.8 V, slow transistors with low resistors, across supply and temperature | -1 to 1 % |  | -0.291455 % (ss_hot_rlow temp=125 vdd=1.62) | transistors, extracted core | met |
-| highstart | Recovery of the analog part from both outputs at VDD, code 128 | at most 10 us | 1.38699 us | 1.73463 us (ss_hot) | transistors, extracted core | met |
-| power_up_code | Vod after power-up with CLK held high and RST_N low during the ramp | at most -0.55 V | -0.594478 V | -0.592995 V (ss_hot_rlow ramp_us=1) | transistors, extracted core | met |
-| highop | Output common mode of the operating point of the analog part at code 128, solved from both outputs nodeset to 1.4 V | 0.875 to 0.925 V | 0.901205 V | 0.902366 V (ff_cold) | transistors, extracted core | met |
-| model_agreement_bits | Verilog-A model against transistors, static output at the codes of single bits (1, 2, 4, ..., 64) | at most 0.25 LSB | 0.020992 LSB | 0.020992 LSB (tt) | model and transistors | met |
-| model_span | Span of the Verilog-A model with the parameters that the block runs at the corner give | 1.1594 to 1.2312 V | 1.18897 V | 1.18602 V (ss_hot_rlow) | model, from block runs | met |
-| output_noise | Differential output noise at code 128, 10 Hz to 1 GHz, from .noise at the static operating point with CLK low | at most 0.1 LSB | 0.0637196 LSB | 0.069584 LSB (ss_hot) | transistors, extracted core, .noise estimate | met |
-| cm_phase_floor | Least distance of the common-mode return ratio's phase from +-180 deg wherever its gain is above 0 dB, codes 0, 128, 255, trim extremes | at least 30 deg | 65.4857 deg | 59.2096 deg (ss_hot_rlow gtrim=31 otrim=-31) | transistors, extracted core | met |
-| lowsupply_vocm_low | Lowest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at least 0.875 V | 0.897415 V | 0.896069 V (ss_cold) | transistors, extracted core | met |
-| lowsupply_vocm_high | Highest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at most 0.925 V | 0.899644 V | 0.900499 V (ss_hot) | transistors, extracted core | met |
-| lowsupply_vod_shift | Largest change of Vod between VDD 1.62 and 1.42 V, codes 0, 128, 255 | at most 1 LSB | 0.218701 LSB | 0.644818 LSB (ss_cold) | transistors, extracted core | met |
-| carry_glitch | Major-carry glitch, code 127 to 128 and back, less the plain one-LSB step | at most 2.34375 mV | 0.309914 mV | 0.429939 mV (ff_cold) | transistors, extracted core | met |
-| core_pm_dm | Phase margin of the differential loop of the core alone, extracted | at least 55 deg | 72.4058 deg | 71.0819 deg (ff_cold) | extracted core alone | met |
-| core_pm_cm | Phase margin of the common-mode loop of the core alone, extracted | at least 55 deg | 71.194 deg | 64.5448 deg (ss_hot) | extracted core alone | met |
+| latch_hold | Largest move of a settled Vod between the CLK edge that registers a code and the edge that applies it | at most 2.34375 mV | 0.00644752 mV | 0.00678192 mV (ss_hot) | transistors, extracted core | met |
+| sum_excursion | Summing-node excursion during a full-scale step | at most 100 mV | 76.0213 mV | 88.4342 mV (ss_hot_rlow) | transistors, extracted core | met |
+| vocm_mismatch_low | Lowest output common mode over the 256-code sweep, each mismatch sample | at least 0.875 V | 0.898411 V | 0.898411 V (tt sample 3) | transistors, extracted core | met |
+| vocm_mismatch_high | Highest output common mode over the 256-code sweep, each mismatch sample | at most 0.925 V | 0.904214 V | 0.904214 V (tt sample 6) | transistors, extracted core | met |
+| gain_error_rlow | Gain error after trim at 27 C and 1.8 V, slow transistors with low resistors, across supply and temperature | -1 to 1 % |  | -0.290418 % (ss_hot_rlow temp=125 vdd=1.62) | transistors, extracted core | met |
+| highstart | Recovery of the analog part from both outputs at VDD, code 128 | at most 10 us | 1.24507 us | 1.4917 us (ss_hot) | transistors, extracted core | met |
+| power_up_code | Vod after power-up with CLK held high and RST_N low during the ramp | at most -0.55 V | -0.594477 V | -0.593001 V (ss_hot_rlow ramp_us=1) | transistors, extracted core | met |
+| highop | Output common mode of the operating point of the analog part at code 128, solved from both outputs nodeset to 1.4 V | 0.875 to 0.925 V | 0.901249 V | 0.902136 V (ff_cold) | transistors, extracted core | met |
+| model_agreement_bits | Verilog-A model against transistors, static output at the codes of single bits (1, 2, 4, ..., 64) | at most 0.25 LSB | 0.0302507 LSB | 0.0302507 LSB (tt) | model and transistors | met |
+| model_span | Span of the Verilog-A model with the parameters that the block runs at the corner give | 1.1594 to 1.2312 V | 1.18896 V | 1.18603 V (ss_hot_rlow) | model, from block runs | met |
+| output_noise | Differential output noise at code 128, 10 Hz to 1 GHz, from .noise at the static operating point with CLK low | at most 0.1 LSB | 0.0635564 LSB | 0.0694415 LSB (ss_hot) | transistors, extracted core, .noise estimate | met |
+| cm_phase_floor | Least distance of the common-mode return ratio's phase from +-180 deg wherever its gain is above 0 dB, codes 0, 128, 255, trim extremes | at least 30 deg | 60.7544 deg | 55.8099 deg (ff_cold gtrim=0 otrim=0) | transistors, extracted core | met |
+| lowsupply_vocm_low | Lowest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at least 0.875 V | 0.898089 V | 0.895329 V (ss_cold) | transistors, extracted core | met |
+| lowsupply_vocm_high | Highest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at most 0.925 V | 0.900002 V | 0.900792 V (ss_hot) | transistors, extracted core | met |
+| lowsupply_vod_shift | Largest change of Vod between VDD 1.62 and 1.42 V, codes 0, 128, 255 | at most 1 LSB | 0.219471 LSB | 0.647726 LSB (ss_cold) | transistors, extracted core | met |
+| carry_glitch | Major-carry glitch, code 127 to 128 and back, less the plain one-LSB step | at most 2.34375 mV | 0.299991 mV | 0.428121 mV (ff_cold) | transistors, extracted core | met |
+| core_pm_dm | Phase margin of the differential loop of the core alone, extracted | at least 55 deg | 72.3171 deg | 71.018 deg (ff_cold) | extracted core alone | met |
+| core_pm_cm | Phase margin of the common-mode loop of the core alone, extracted | at least 55 deg | 74.5752 deg | 72.6794 deg (ss_cold) | extracted core alone | met |
 
 The drawn core has no DRC error in the kit's KLayout deck or Magic's rules, and its LVS matches
-(58 devices, 10 ports, 58,434 um2, 3,133 fF of extracted wiring). The four planted faults (the
+(64 devices, 10 ports, 59,991 um2, 3,306 fF of extracted wiring). The four planted faults (the
 vcmref tap, the reference gate of the layout, the binary bits reversed and the array's unit source
-one micron short) were each caught in that run. The margins that are thinnest are pm_cm at
-ss_hot_rlow with GTRIM 31 (58.3 deg, against the 60 deg aimed at for the redesigned common-mode
-loop), pm_dm at ff_cold (62.7 deg), sum_excursion at ss_hot_rlow (11.9 mV) and gain_error at
-ff_cold, 125 C, 1.62 V (-0.70 %). The common-mode unity gain is 2.0 MHz at ss_hot, so ugf_ratio
-(a stretch row) is missed by more than before (doc/notes/tia_cm_loop.md). The loop and noise
-benches reach their operating point through a pseudo-transient first
-(doc/notes/loop_bench_time.md), which signoff notes. `signoff/pending`, which CI prints, lists
-the array configuration's row, the blocks not drawn yet and the runs of the range around the
-corners that have not been made. doc/datasheet.md is the reference manual.
+one micron short) were each caught in that run. The margins that are thinnest are pm_dm at
+ff_cold (62.9 deg), pm_cm at the fast transistors and 125 C of the row pm_cm_fast_hot (66.2 deg),
+sum_excursion at ss_hot_rlow (11.6 mV) and gain_error at ff_cold, 125 C, 1.62 V (-0.69 %). Over
+the range around the corners, swept once outside CI, sum_excursion comes to 97.2 mV hot with low
+resistors and low capacitors, a point that no corner holds (doc/notes/crossings.md). The
+common-mode unity gain is 1.9 MHz at ss_hot, so ugf_ratio (a stretch row) stays missed
+(doc/notes/tia_cm_loop.md). The loop and noise benches reach their operating point through a
+pseudo-transient first (doc/notes/loop_bench_time.md), which signoff notes. `signoff/pending`,
+which CI prints, lists the array configuration's row and the blocks not drawn yet.
+doc/datasheet.md is the reference manual.
 
 ## Ports
 

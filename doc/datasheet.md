@@ -58,7 +58,7 @@ whatever CLK does.
 
 ## Electrical characteristics
 
-Every figure of the table comes from the clean-clone CI run at e2dae4a (43.3 minutes on 8 cores,
+Every figure of the table comes from the clean-clone CI run at c5cc99e (62.5 minutes on 8 cores,
 with an empty HOME): one whole `signoff run signoff/komtrim.toml`, with every analog leaf cell as
 transistors, the core (tia) drawn and extracted (Magic, capacitance only), the other leaves as
 schematics with estimated wire loads and the logic as kit cells, and one whole `signoff run
@@ -72,55 +72,58 @@ results-tables`) writes the table from the run's reports.
 
 | row | about | limit | tt | worst, where | view | status |
 |---|---|---|---|---|---|---|
-| function_tt | Untrimmed span, code 0 to 255, typical | 1.1714 to 1.2192 V | 1.18896 V | 1.18896 V (tt) | transistors, extracted core | met |
-| function_span | Untrimmed span within the gain trim's reach | 1.1594 to 1.2312 V | 1.18896 V | 1.18599 V (ss_hot_rlow) | transistors, extracted core | met |
-| dnl | abs DNL, every code | at most 0.5 LSB | 2.97e-04 LSB | 8.14e-04 LSB (ss_hot_rlow) | transistors, extracted core | met |
-| inl | abs INL, every code | at most 1 LSB | 0.0068059 LSB | 0.0172702 LSB (ss_hot_rlow) | transistors, extracted core | met |
-| dnl_mismatch | abs DNL over the mismatch run | at most 0.5 LSB | 0.10989 LSB | 0.10989 LSB (tt sample 5) | transistors, extracted core | met |
-| inl_mismatch | abs INL over the mismatch run | at most 1 LSB | 0.165028 LSB | 0.165028 LSB (tt sample 6) | transistors, extracted core | met |
-| vocm_low | Lowest output common mode over all codes and trim extremes | at least 0.875 V | 0.901121 V | 0.897674 V (ss_cold gtrim=31 otrim=-31) | transistors, extracted core | met |
-| vocm_high | Highest output common mode over all codes and trim extremes | at most 0.925 V | 0.90132 V | 0.902501 V (ff_cold gtrim=31 otrim=0) | transistors, extracted core | met |
-| settle | Full-scale step settling to 0.5 LSB, 2 pF per output | at most 250 ns | 151.245 ns | 202.821 ns (ss_hot) | transistors, extracted core | met |
-| settle_fast | Full-scale step settling, typical | at most 120 ns | 151.245 ns | 151.245 ns (tt) | transistors, extracted core | missed (stretch) |
-| pm_dm | Differential loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 70.9058 deg | 62.7432 deg (ff_cold gtrim=31 otrim=0) | transistors, extracted core | met |
-| pm_cm | Common-mode loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 71.0377 deg | 58.2643 deg (ss_hot_rlow gtrim=31 otrim=-31) | transistors, extracted core | met |
-| ugf_ratio | Common-mode over differential loop unity-gain frequency | at least 1 | 0.0349326 | 0.0314428 (ff_cold) | transistors, extracted core | missed (stretch) |
-| pm_v2i | Phase margin of each reference op-amp loop | at least 55 deg | 77.5473 deg | 69.551 deg (ss_cold) | transistors, extracted core | met |
-| startup | Start-up of the analog part after VDD reaches 90 %, 1 us and 1 ms ramps | at most 10 us | 3.92831 us | 5.23702 us (ss_hot ramp_us=1) | transistors, extracted core | met |
-| offset_trimmed | Mid-code offset after trim over the mismatch run | -0.5 to 0.5 LSB | -0.236197 LSB | -0.236197 LSB (tt sample 11) | transistors, extracted core | met |
-| offset_untrimmed | Mid-code offset before trim over the mismatch run | reported | 1.371 LSB | 1.371 LSB (tt sample 15) | transistors, extracted core | measured (stretch) |
-| gain_error | Gain error after trim at 27 C and 1.8 V, across supply and temperature | -1 to 1 % | -0.307058 % | -0.700746 % (ff_cold temp=125 vdd=1.62) | transistors, extracted core | met |
-| idd | Supply current at full-scale code | at most 1.5 mA | 0.833363 mA | 0.833363 mA (tt) | transistors, extracted core | met |
-| model_agreement | Verilog-A model against transistors, static output at 17 codes | at most 0.25 LSB | 0.00661333 LSB | 0.008832 LSB (ss_hot) | model and transistors | met |
+| function_tt | Untrimmed span, code 0 to 255, typical | 1.1714 to 1.2192 V | 1.18895 V | 1.18895 V (tt) | transistors, extracted core | met |
+| function_span | Untrimmed span within the gain trim's reach | 1.1594 to 1.2312 V | 1.18895 V | 1.186 V (ss_hot_rlow) | transistors, extracted core | met |
+| dnl | abs DNL, every code | at most 0.5 LSB | 2.96e-04 LSB | 8.14e-04 LSB (ss_hot_rlow) | transistors, extracted core | met |
+| inl | abs INL, every code | at most 1 LSB | 0.00681309 LSB | 0.01726 LSB (ss_hot_rlow) | transistors, extracted core | met |
+| dnl_mismatch | abs DNL over the mismatch run | at most 0.5 LSB | 0.10357 LSB | 0.10357 LSB (tt sample 3) | transistors, extracted core | met |
+| inl_mismatch | abs INL over the mismatch run | at most 1 LSB | 0.184044 LSB | 0.184044 LSB (tt sample 1) | transistors, extracted core | met |
+| vocm_low | Lowest output common mode over all codes and trim extremes | at least 0.875 V | 0.901164 V | 0.89836 V (ss_cold gtrim=31 otrim=-31) | transistors, extracted core | met |
+| vocm_high | Highest output common mode over all codes and trim extremes | at most 0.925 V | 0.901361 V | 0.902255 V (ff_cold gtrim=0 otrim=0) | transistors, extracted core | met |
+| settle | Full-scale step settling to 0.5 LSB, 2 pF per output | at most 250 ns | 150.522 ns | 202.017 ns (ss_hot) | transistors, extracted core | met |
+| settle_fast | Full-scale step settling, typical | at most 120 ns | 150.522 ns | 150.522 ns (tt) | transistors, extracted core | missed (stretch) |
+| pm_dm | Differential loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 71.104 deg | 62.9071 deg (ff_cold gtrim=31 otrim=0) | transistors, extracted core | met |
+| pm_cm | Common-mode loop phase margin, codes 0, 128, 255, trim extremes | at least 55 deg | 74.7137 deg | 71.1021 deg (ss_hot_rlow gtrim=31 otrim=31) | transistors, extracted core | met |
+| pm_dm_fast_hot | Differential loop phase margin, fast transistors, res and cap low, 125 C, both supply ends, codes 0, 128, 255, trim extremes | at least 55 deg |  | 71.9863 deg (ff_cold gtrim=16 otrim=0 temp=125 vdd=1.98) | transistors, extracted core | met |
+| pm_cm_fast_hot | Common-mode loop phase margin, fast transistors, res and cap low, 125 C, both supply ends, codes 0, 128, 255, trim extremes | at least 55 deg |  | 66.2486 deg (ff_cold gtrim=31 otrim=-31 temp=125 vdd=1.98) | transistors, extracted core | met |
+| ugf_ratio | Common-mode over differential loop unity-gain frequency | at least 1 | 0.0330144 | 0.0296675 (ff_cold) | transistors, extracted core | missed (stretch) |
+| pm_v2i | Phase margin of each reference op-amp loop | at least 55 deg | 76.8407 deg | 69.4323 deg (ss_cold) | transistors, extracted core | met |
+| startup | Start-up of the analog part after VDD reaches 90 %, 1 us and 1 ms ramps | at most 10 us | 4.07623 us | 5.4082 us (ss_hot ramp_us=1) | transistors, extracted core | met |
+| offset_trimmed | Mid-code offset after trim over the mismatch run | -0.5 to 0.5 LSB | 0.227524 LSB | 0.227524 LSB (tt sample 6) | transistors, extracted core | met |
+| offset_untrimmed | Mid-code offset before trim over the mismatch run | reported | 1.96519 LSB | 1.96519 LSB (tt sample 4) | transistors, extracted core | measured (stretch) |
+| gain_error | Gain error after trim at 27 C and 1.8 V, across supply and temperature | -1 to 1 % | -0.306121 % | -0.689803 % (ff_cold temp=125 vdd=1.62) | transistors, extracted core | met |
+| idd | Supply current at full-scale code | at most 1.5 mA | 0.863174 mA | 0.863174 mA (tt) | transistors, extracted core | met |
+| model_agreement | Verilog-A model against transistors, static output at 17 codes | at most 0.25 LSB | 0.008256 LSB | 0.00964267 LSB (ss_hot) | model and transistors | met |
 | logic_bench | Self-checking logic bench, failed checks | at most 0 | 0 | 0 (tt) | RTL and cell netlist | met |
 | logic_reset | Unknown outputs after reset | at most 0 | 0 | 0 (tt) | RTL and cell netlist | met |
 | flow_setup | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 47.3075 ns | 47.3075 ns (tt) | OpenROAD flow | met |
 | flow_hold | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.2053 ns | 0.2053 ns (tt) | OpenROAD flow | met |
 | flow_route | Violations after detailed routing | at most 0 | 0 | 0 (tt) | OpenROAD flow | met |
-| latch_hold | Largest move of a settled Vod between the CLK edge that registers a code and the edge that applies it | at most 2.34375 mV | 0.00653626 mV | 0.00686763 mV (ss_hot) | transistors, extracted core | met |
-| sum_excursion | Summing-node excursion during a full-scale step | at most 100 mV | 75.6107 mV | 88.0623 mV (ss_hot_rlow) | transistors, extracted core | met |
-| vocm_mismatch_low | Lowest output common mode over the 256-code sweep, each mismatch sample | at least 0.875 V | 0.894402 V | 0.894402 V (tt sample 1) | transistors, extracted core | met |
-| vocm_mismatch_high | Highest output common mode over the 256-code sweep, each mismatch sample | at most 0.925 V | 0.911171 V | 0.911171 V (tt sample 5) | transistors, extracted core | met |
-| gain_error_rlow | Gain error after trim at 27 C and 1.8 V, slow transistors with low resistors, across supply and temperature | -1 to 1 % |  | -0.291455 % (ss_hot_rlow temp=125 vdd=1.62) | transistors, extracted core | met |
-| highstart | Recovery of the analog part from both outputs at VDD, code 128 | at most 10 us | 1.38699 us | 1.73463 us (ss_hot) | transistors, extracted core | met |
-| power_up_code | Vod after power-up with CLK held high and RST_N low during the ramp | at most -0.55 V | -0.594478 V | -0.592995 V (ss_hot_rlow ramp_us=1) | transistors, extracted core | met |
-| highop | Output common mode of the operating point of the analog part at code 128, solved from both outputs nodeset to 1.4 V | 0.875 to 0.925 V | 0.901205 V | 0.902366 V (ff_cold) | transistors, extracted core | met |
-| model_agreement_bits | Verilog-A model against transistors, static output at the codes of single bits (1, 2, 4, ..., 64) | at most 0.25 LSB | 0.020992 LSB | 0.020992 LSB (tt) | model and transistors | met |
-| model_span | Span of the Verilog-A model with the parameters that the block runs at the corner give | 1.1594 to 1.2312 V | 1.18897 V | 1.18602 V (ss_hot_rlow) | model, from block runs | met |
-| output_noise | Differential output noise at code 128, 10 Hz to 1 GHz, from .noise at the static operating point with CLK low | at most 0.1 LSB | 0.0637196 LSB | 0.069584 LSB (ss_hot) | transistors, extracted core, .noise estimate | met |
-| cm_phase_floor | Least distance of the common-mode return ratio's phase from +-180 deg wherever its gain is above 0 dB, codes 0, 128, 255, trim extremes | at least 30 deg | 65.4857 deg | 59.2096 deg (ss_hot_rlow gtrim=31 otrim=-31) | transistors, extracted core | met |
-| lowsupply_vocm_low | Lowest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at least 0.875 V | 0.897415 V | 0.896069 V (ss_cold) | transistors, extracted core | met |
-| lowsupply_vocm_high | Highest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at most 0.925 V | 0.899644 V | 0.900499 V (ss_hot) | transistors, extracted core | met |
-| lowsupply_vod_shift | Largest change of Vod between VDD 1.62 and 1.42 V, codes 0, 128, 255 | at most 1 LSB | 0.218701 LSB | 0.644818 LSB (ss_cold) | transistors, extracted core | met |
-| carry_glitch | Major-carry glitch, code 127 to 128 and back, less the plain one-LSB step | at most 2.34375 mV | 0.309914 mV | 0.429939 mV (ff_cold) | transistors, extracted core | met |
-| core_pm_dm | Phase margin of the differential loop of the core alone, extracted | at least 55 deg | 72.4058 deg | 71.0819 deg (ff_cold) | extracted core alone | met |
-| core_pm_cm | Phase margin of the common-mode loop of the core alone, extracted | at least 55 deg | 71.194 deg | 64.5448 deg (ss_hot) | extracted core alone | met |
+| latch_hold | Largest move of a settled Vod between the CLK edge that registers a code and the edge that applies it | at most 2.34375 mV | 0.00644752 mV | 0.00678192 mV (ss_hot) | transistors, extracted core | met |
+| sum_excursion | Summing-node excursion during a full-scale step | at most 100 mV | 76.0213 mV | 88.4342 mV (ss_hot_rlow) | transistors, extracted core | met |
+| vocm_mismatch_low | Lowest output common mode over the 256-code sweep, each mismatch sample | at least 0.875 V | 0.898411 V | 0.898411 V (tt sample 3) | transistors, extracted core | met |
+| vocm_mismatch_high | Highest output common mode over the 256-code sweep, each mismatch sample | at most 0.925 V | 0.904214 V | 0.904214 V (tt sample 6) | transistors, extracted core | met |
+| gain_error_rlow | Gain error after trim at 27 C and 1.8 V, slow transistors with low resistors, across supply and temperature | -1 to 1 % |  | -0.290418 % (ss_hot_rlow temp=125 vdd=1.62) | transistors, extracted core | met |
+| highstart | Recovery of the analog part from both outputs at VDD, code 128 | at most 10 us | 1.24507 us | 1.4917 us (ss_hot) | transistors, extracted core | met |
+| power_up_code | Vod after power-up with CLK held high and RST_N low during the ramp | at most -0.55 V | -0.594477 V | -0.593001 V (ss_hot_rlow ramp_us=1) | transistors, extracted core | met |
+| highop | Output common mode of the operating point of the analog part at code 128, solved from both outputs nodeset to 1.4 V | 0.875 to 0.925 V | 0.901249 V | 0.902136 V (ff_cold) | transistors, extracted core | met |
+| model_agreement_bits | Verilog-A model against transistors, static output at the codes of single bits (1, 2, 4, ..., 64) | at most 0.25 LSB | 0.0302507 LSB | 0.0302507 LSB (tt) | model and transistors | met |
+| model_span | Span of the Verilog-A model with the parameters that the block runs at the corner give | 1.1594 to 1.2312 V | 1.18896 V | 1.18603 V (ss_hot_rlow) | model, from block runs | met |
+| output_noise | Differential output noise at code 128, 10 Hz to 1 GHz, from .noise at the static operating point with CLK low | at most 0.1 LSB | 0.0635564 LSB | 0.0694415 LSB (ss_hot) | transistors, extracted core, .noise estimate | met |
+| cm_phase_floor | Least distance of the common-mode return ratio's phase from +-180 deg wherever its gain is above 0 dB, codes 0, 128, 255, trim extremes | at least 30 deg | 60.7544 deg | 55.8099 deg (ff_cold gtrim=0 otrim=0) | transistors, extracted core | met |
+| lowsupply_vocm_low | Lowest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at least 0.875 V | 0.898089 V | 0.895329 V (ss_cold) | transistors, extracted core | met |
+| lowsupply_vocm_high | Highest output common mode at VDD 1.42 and 1.62 V, codes 0, 128, 255, started from rest | at most 0.925 V | 0.900002 V | 0.900792 V (ss_hot) | transistors, extracted core | met |
+| lowsupply_vod_shift | Largest change of Vod between VDD 1.62 and 1.42 V, codes 0, 128, 255 | at most 1 LSB | 0.219471 LSB | 0.647726 LSB (ss_cold) | transistors, extracted core | met |
+| carry_glitch | Major-carry glitch, code 127 to 128 and back, less the plain one-LSB step | at most 2.34375 mV | 0.299991 mV | 0.428121 mV (ff_cold) | transistors, extracted core | met |
+| core_pm_dm | Phase margin of the differential loop of the core alone, extracted | at least 55 deg | 72.3171 deg | 71.018 deg (ff_cold) | extracted core alone | met |
+| core_pm_cm | Phase margin of the common-mode loop of the core alone, extracted | at least 55 deg | 74.5752 deg | 72.6794 deg (ss_cold) | extracted core alone | met |
 
 In that run every binding row was met and the stretch rows settle_fast and ugf_ratio were
-missed. The core has changed since (doc/notes/tia_cm_fast_hot.md, doc/notes/tia_vocm_sigma.md),
-the rows pm_dm_fast_hot and pm_cm_fast_hot were added, and the table has not been written again
-from a run of the changed core. signoff/pending lists the array configuration's row, the blocks
-not drawn yet and the runs of the range around the corners that have not been made.
+missed. The range around the corners (ss, tt and ff with the passives of their corners, -40, 27
+and 125 C, 1.62 and 1.98 V) was swept once outside CI for the loop and step figures; every point
+met its row, and the thinnest margin there is sum_excursion, 97.2 mV hot with low resistors and
+low capacitors (doc/notes/crossings.md). signoff/pending lists the array configuration's row and
+the blocks not drawn yet.
 
 ## Transfer
 
@@ -141,8 +144,9 @@ A full-scale code change first moves Vod against the step. The step current is d
 and the summing nodes dip before the loop answers. The glitch_mv figure of the step bench is the
 largest move of Vod against the step after the applying edge, until Vod has passed its start
 value by 10 % of the step, the worse of the two steps (doc/notes/step_glitch.md). In the run
-above it is 72.9 mV (15.6 LSB) at tt, about 2.4 ns after the edge, and Vod is back at its start
-value about 4.4 ns after the edge. The solver takes steps of up to 1 ns there, so the true peak
+above it is 72.6 mV (15.5 LSB) at tt (the run at e2dae4a gave 72.9 mV, about 2.4 ns after the
+edge, with Vod back at its start value about 4.4 ns after the edge; those times were not read
+again). The solver takes steps of up to 1 ns there, so the true peak
 can be a few millivolts higher.
 
 ## Loop gains
@@ -167,8 +171,8 @@ The output noise comes from an ngspice `.noise` analysis of V(OUTP, OUTN) at cod
 nominal trims, CLK low and 2 pF per output, at the static operating point. ngspice has no periodic
 noise analysis and its devices make no noise in a transient, so the figure is an estimate of the
 clocked DAC's noise, not a simulation of it. In the run above, at tt, the density is
-57.5 nV/rtHz at 10 kHz and the noise is 299 uV rms (0.064 LSB) from 10 Hz to 1 GHz. Over the
-corners it lies between 0.056 LSB rms (ss_cold) and 0.070 LSB rms (ss_hot). The resistors give
+57.4 nV/rtHz at 10 kHz and the noise is 298 uV rms (0.064 LSB) from 10 Hz to 1 GHz. Over the
+corners it lies between 0.056 LSB rms (ss_cold) and 0.069 LSB rms (ss_hot). The resistors give
 about half of it, mostly the Miller nulling resistors and the input-pair degeneration of the tia
 (doc/notes/noise_bench.md).
 
@@ -191,8 +195,8 @@ code, and an error beyond either trim's range, stop the procedure.
 
 On transistors, the trim bench trims komtrim_analog at 27 C and 1.8 V in each process corner and
 then reads it at the supply and temperature extremes. Over the 16 fixed-seed mismatch samples at
-tt the trimmed offset lies between -0.236 and +0.205 LSB and the trimmed gain error between
--0.121 and +0.106 % (doc/trim_transistors.md gives each sample). On the Verilog-A model, 1,000
+tt the trimmed offset lies between -0.187 and +0.228 LSB and the trimmed gain error between
+-0.109 and +0.090 % (doc/trim_transistors.md gives each sample). On the Verilog-A model, 1,000
 parts with gain errors drawn within +-3.5 % and offsets within +-14 LSB all trim within the
 specification's limits (doc/model_trim.md, `make model-sweeps` at ee4852c, with the model fitted to
 the core before its common-mode loop was redesigned; the sweep has not been run again since).
@@ -269,13 +273,15 @@ These come from the logic and flow benches of the run above.
 The tia is drawn by one Magic script (`layout/komtrim_tia.tcl`). The PMOS input pair is a common
 centroid with dummies, the triode sense and reference devices share one mirrored row, and Rf, the
 degeneration and the output tap string are one interdigitated row of identical res_high_po_1p41
-units with dummies. It has no DRC error in the kit's KLayout deck or Magic's rules, its LVS
-matches (58 devices, 10 ports), it covers 58,434 um2 and carries 3,133 fF of extracted wiring
-capacitance (`signoff run signoff/komtrim_tia.toml` in the run above).
+units with dummies. SUMP and SUMN are the outermost spines of the right edge, between two VSS
+spines, for the array that will abut there, and every other port is on the left edge. It has no
+DRC error in the kit's KLayout deck or Magic's rules, its LVS matches (64 devices, 10 ports), it
+covers 59,991 um2 and carries 3,306 fF of extracted wiring capacitance (`signoff run
+signoff/komtrim_tia.toml` in the run above).
 
 ## Figures and their sources
 
 The plots are written by `tools/datasheet_plots.py` (`make datasheet-plots`) from the runs of
-dcsweep, step, loop and noise at tt with nominal trims in the clean-clone CI run at e2dae4a. The
+dcsweep, step, loop and noise at tt with nominal trims in the clean-clone CI run at c5cc99e. The
 tables above come from the same run, and the records of the trim and the model sweeps name their
 own runs.

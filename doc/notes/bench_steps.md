@@ -15,3 +15,5 @@ The demo then ran its two benches one after the other, and `make demo` took 237 
 The clean-clone `.ci/run` at b96c535 took 3,603 s (60.1 minutes, rc 0) on this 8-core machine with nothing else running, against the 60 minutes that the core's issue allowed. Its sign-off of komtrim took 3,339 s. The run folders' first and last file times give these wall-clock minutes summed over each bench's runs, with eight runs at a time: dcsweep 186.4 (58 runs), loop 84.2 (68), model 54.3 (5), trim 34.6 (32), step 18.2 (5), carry 17.9 (5), lowsupply 9.9, startup 9.2, highstart 7.4, idd 3.3, model_fit 2.5, noise 1.5, highop 1.2, flow 1.0, vi_loop 0.2; 431.8 in all, so the run is bound by its CPU.
 
 The model bench spent about ten minutes a corner in one clocked transient of the whole DAC in transistors through 24 codes, held to steps of 1 ns although it reads only settled holds. The clocked deck (`komtrim.model.clocked_deck`) now allows steps of 5 ns; the clock and code edges stay breakpoints of their sources. On the tt run's deck of that CI run, alone on the machine, the transistor run took 144 s against 330 s, with 4,728 time points against 14,831, and its 48 readings moved by 2.1e-5 LSB at most. `signoff sim signoff/komtrim.toml model --corner tt -j 1` then took 3 min 40 s and gave model_err_lsb 0.008256 (0.0082773 in the CI run) and model_err_bits_lsb 0.030251.
+
+The clean-clone `.ci/run` at c5cc99e, with the 5 ns clocked steps and the loop bench's separate operating point gone, took 3,752 s (62.5 minutes, rc 0), against 3,603 s at b96c535. The model bench fell from 54.3 to 23.5 summed minutes, but the same decks ran slower on the machine in that run: dcsweep 205.9 against 186.4 minutes with no change to it, step 21.5 against 18.2, the Python tests 85 s against 64 s, and the loop 95.5 against 84.2 minutes with one pseudo-transient fewer in thirteen. Summed over every bench it came to 435.9 minutes against 431.8. CI within 60 minutes is therefore not shown on this machine: the work of the run fell by about 38 CPU minutes (the model bench's 31 and about a thirteenth of the loop's), which the slower machine took back.

@@ -46,7 +46,7 @@ The fast transistors at 125 C, which no sign-off corner held, cost the common-mo
     signoff sim signoff/komtrim.toml loop --corner tt,ss_hot,ss_hot_rlow,ss_cold,ff_cold --at temp=-40,27,125 --at vdd=1.62,1.98 --at gtrim=0,31 --at otrim=-31,0,31 --samples 0 -j 5
     signoff sim signoff/komtrim.toml step --corner tt,ss_hot,ss_hot_rlow,ss_cold,ff_cold --at temp=-40,27,125 --at vdd=1.62,1.98 --samples 0 -j 2
 
-`--at` replaces each corner's own temperature and supply, so a corner's name here stands for its transistors and passives only. The loop ran at the six trim extremes (GTRIM 0 and 31, each with OTRIM -31, 0 and 31): 180 runs, and every one finished. With the pseudo-transient of the committed bench (1 us steps) the loop deck stalls at some of these points (doc/notes/loop_bench_time.md), so the sweep ran in a copy of the project whose `benches/loopgain.inc` had `optran 0 0 0 100n 40u 0` in place of `optran 0 0 0 1u 40u 0` and was otherwise unchanged. That copy also still solved the separate operating point that the committed bench no longer solves, which reads nothing. At ss_cold, -40 C, 1.62 V (the corner's own point) its six trim points agree with the loop runs of the clean-clone CI run of e6db59e within 0.01 deg on pm_dm and cm_phase_floor and within 0.1 deg on pm_cm.
+`--at` replaces each corner's own temperature and supply, so a corner's name here stands for its transistors and passives only. The loop ran at the six trim extremes (GTRIM 0 and 31, each with OTRIM -31, 0 and 31): 180 runs, and every one finished. With the pseudo-transient of the committed bench (1 us steps) the loop deck stalls at some of these points (doc/notes/loop_bench_time.md), so the sweep ran in a copy of the project whose `benches/loopgain.inc` had `optran 0 0 0 100n 40u 0` in place of `optran 0 0 0 1u 40u 0` and was otherwise unchanged. That copy also still solved the separate operating point that the committed bench no longer solves, which reads nothing. At ss_cold, -40 C, 1.62 V (the corner's own point) its six trim points agree with the loop runs of the clean-clone CI run of e6db59e within 0.01 deg on pm_dm and cm_phase_floor and within 0.1 deg on pm_cm. At ff_cold's own point they do not agree everywhere: at GTRIM 0, OTRIM 0 the copy gave pm_dm 66.10, pm_cm 73.46 and cm_phase_floor 58.78 deg with a common-mode crossover of 3.41 MHz, and the committed bench in the clean-clone CI runs of b96c535 and c5cc99e gave 65.80, 72.85 and 55.81 deg with 3.18 MHz. The two pseudo-transients end at operating points that differ enough to move the common-mode loop, so the operating point at the end of 40 us is not the same settled point at every trim point, and a figure of this sweep may differ from what the committed bench would give at the same point, as it does by 3.0 deg on the floor there. Only these two corners' points were compared.
 
 ### Loop
 
@@ -60,13 +60,13 @@ Least pm_dm / pm_cm / cm_phase_floor in deg over the six trim points; a sign-off
 | ss, res and cap low (ss_cold) | **67.1 / 73.4 / 61.8** | 64.7 / 73.2 / 58.5 | 70.1 / 73.1 / 63.4 | 68.8 / 72.7 / 61.7 | 69.7 / 67.5 / 64.3 | 69.2 / 66.0 / 62.9 |
 | ff, res and cap low (ff_cold) | 65.1 / 73.6 / 59.0 | **62.9 / 73.3 / 58.7** | 69.9 / 74.1 / 62.9 | 68.6 / 73.8 / 62.4 | 72.3 / 67.2 / 64.2 | 72.1 / 66.2 / 63.2 |
 
-| figure | limit | worst over the range | where | worst at the corners' own points |
-|---|---|---|---|---|
-| pm_dm | at least 55 deg | 62.2 deg | ss, res and cap high, -40 C, 1.98 V, GTRIM 31, OTRIM 0 | 62.9 deg (ff_cold) |
-| pm_cm | at least 55 deg | 66.0 deg | ss, res and cap low, 125 C, 1.98 V, GTRIM 31, OTRIM -31 | 71.2 deg (ss_hot_rlow) |
-| cm_phase_floor | at least 30 deg | 57.3 deg | ss, res and cap high, -40 C, 1.98 V, GTRIM 0, OTRIM -31 | 58.7 deg (ff_cold) |
+| figure | limit | worst over the range | where | worst at the corners' own points in this sweep | worst of the CI run at c5cc99e (nine trims, committed bench) |
+|---|---|---|---|---|---|
+| pm_dm | at least 55 deg | 62.2 deg | ss, res and cap high, -40 C, 1.98 V, GTRIM 31, OTRIM 0 | 62.9 deg (ff_cold) | 62.9 deg (ff_cold, GTRIM 31, OTRIM 0) |
+| pm_cm | at least 55 deg | 66.0 deg | ss, res and cap low, 125 C, 1.98 V, GTRIM 31, OTRIM -31 | 71.2 deg (ss_hot_rlow) | 71.1 deg (ss_hot_rlow, GTRIM 31, OTRIM 31); 66.2 deg at the pm_cm_fast_hot points |
+| cm_phase_floor | at least 30 deg | 57.3 deg | ss, res and cap high, -40 C, 1.98 V, GTRIM 0, OTRIM -31 | 58.7 deg (ff_cold) | 55.8 deg (ff_cold, GTRIM 0, OTRIM 0) |
 
-The five corners do not hold the worst case of the loops, but every point of the range meets its row with margin. The differential loop has its least margin cold and at the high supply with any transistors, where ff_cold sits and ss_hot's transistors give 0.7 deg less. The common-mode loop has its least margin hot with low resistors and capacitors, slow or fast transistors alike (66.0 and 66.2 deg at 1.98 V), which no corner holds; the locked row pm_cm_fast_hot holds the fast half of it. The common-mode floor is least cold, by 1.4 deg less than at ff_cold.
+The five corners do not hold the worst case of the loops, but every point of the range meets its row with margin. The differential loop has its least margin cold and at the high supply with any transistors, where ff_cold sits and ss_hot's transistors give 0.7 deg less. The common-mode loop has its least margin hot with low resistors and capacitors, slow or fast transistors alike (66.0 and 66.2 deg at 1.98 V), which no corner holds; the locked row pm_cm_fast_hot holds the fast half of it. The common-mode floor is least cold; in this sweep it is 1.4 deg under ff_cold's point, and the committed bench gives 55.8 deg at ff_cold itself (above), so the floor has at least 25 deg of margin on either reading.
 
 ### Step
 

@@ -43,3 +43,7 @@ The bench keeps the 1 us step that CI has run at every corner. Times in the tabl
 ## No separate operating point
 
 The deck solved one operating point of its own before the twelve ac analyses (three codes, two modes, a voltage and a current injection), and nothing read it, since every ac analysis solves its operating point again. It was taken out, which leaves twelve pseudo-transients a run in place of thirteen. `signoff sim signoff/komtrim.toml loop --corner tt --at gtrim=16 --at otrim=0 -j 1` then ran its three points (27 C at 1.8 V, and the pm_*_fast_hot rows' 125 C at 1.62 and 1.98 V) in 3 min 11 s of CPU, and gave pm_dm 72.534 deg, pm_cm 74.901 deg and cm_phase_floor 61.233 deg at 27 C.
+
+## The operating point depends on the pseudo-transient
+
+At ff_cold, GTRIM 0, OTRIM 0 the bench with 1 us steps (clean-clone CI runs of b96c535 and c5cc99e) gave pm_dm 65.80, pm_cm 72.85 and cm_phase_floor 55.81 deg with a common-mode crossover of 3.18 MHz, and the copy with 100 ns steps of the range sweep gave 66.10, 73.46 and 58.78 deg with 3.41 MHz. At ss_cold the two agreed within 0.1 deg at all six trim points compared. So the point where a 40 us pseudo-transient stops is not the same settled operating point at every trim point, and signoff's note on the loop bench (an operating point converged only by the transient fallback, so a node may be unsettled) applies. Which node is unsettled there was not found in this session.

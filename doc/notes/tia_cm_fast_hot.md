@@ -41,4 +41,4 @@ Each was a trial netlist of the schematic core in the loop deck above (ff, 125 C
 
 The extracted core at 11bd0c8, `signoff sim signoff/komtrim.toml loop --corner ff_cold --at temp=125 --at vdd=1.62,1.98 --at gtrim=0,16,31 --at otrim=-31,0,31 -j 3`: pm_cm 63.7 deg at least (1.98 V, GTRIM 31, OTRIM 31), pm_dm 72.4 deg at least, cm_phase_floor 64.1 deg at least, common-mode unity gain 2.75 to 3.22 MHz. `signoff run signoff/komtrim_tia.toml` at the same commit gave core_pm_cm 70.8 deg and core_pm_dm 71.1 deg at least (ff_cold).
 
-The larger integrator and VCM op-amp of 3c0bb9f (doc/notes/tia_vocm_sigma.md) came after. On e6db59e, one run each gave pm_cm 66.3 deg, pm_dm 74.3 deg and a floor of 63.5 deg at ff, 125 C, 1.98 V, GTRIM 31, OTRIM 31, and pm_cm 73.7 deg, pm_dm 78.5 deg at ss_hot_rlow, GTRIM 0, OTRIM -31. A clean-clone CI run of e6db59e was started and had not finished when these notes were written, so the rows at every corner and trim point on the final core are not recorded here. Its step runs had finished: settle_ns 202.0 at ss_hot and 150.5 at tt, sum_dip_mv 88.4 at ss_hot_rlow, read from their logs. Of its loop runs, the 34 that had finished (tt, ss_hot and ss_hot_rlow at every trim point, ss_cold at seven of nine, none yet at ff_cold) gave pm_dm 67.6 deg at least (ss_cold, GTRIM 31, OTRIM -31), pm_cm 71.1 deg at least (ss_hot_rlow, GTRIM 31, OTRIM 31, against 58.3 deg at e2dae4a) and cm_phase_floor 60.8 deg at least (tt, nominal trims). The range around the corners is in crossings.md.
+The larger integrator and VCM op-amp of 3c0bb9f (doc/notes/tia_vocm_sigma.md) came after. The clean-clone CI run at c5cc99e (the same circuit) met every loop row at every corner and trim point: pm_cm 66.2 deg at least at the pm_cm_fast_hot points (ff, 125 C, 1.98 V, GTRIM 31, OTRIM -31), pm_dm 72.0 deg at least at the pm_dm_fast_hot points, pm_cm 71.1 deg (ss_hot_rlow, GTRIM 31, OTRIM 31, against 58.3 deg at e2dae4a) and pm_dm 62.9 deg (ff_cold) at least at the corners, and cm_phase_floor 55.8 deg at least (ff_cold, GTRIM 0, OTRIM 0). Its step runs gave settle 202.0 ns (ss_hot) and sum_dip 88.4 mV (ss_hot_rlow) at most. The range around the corners is in crossings.md.
