@@ -39,7 +39,7 @@ def test_a_threshold_sigma_falls_with_the_root_of_the_area():
 
 def test_the_nfet_sigma_carries_the_kit_geometry_factors():
     plain = 3.356e-3 / math.sqrt(8 * 7)
-    assert sensitivity.mos_sigma("nfet_01v8", "w=7 l=8") == pytest.approx(plain * 1.0 * 1.0 * 1.0, rel=1e-12)
+    assert sensitivity.mos_sigma("nfet_01v8", "w=7 l=8") == pytest.approx(plain, rel=1e-12)
     assert sensitivity.mos_sigma("nfet_01v8", "w=3.5 l=4") > 3.356e-3 / math.sqrt(14)
 
 
@@ -72,11 +72,11 @@ def test_instrumenting_adds_a_source_per_tap_resistor_and_lists_each_device():
 def test_the_deck_steps_each_source_and_puts_it_back():
     run = "title\nxopc a b c d komtrim_opamp scale=3\n.control\nop\n.endc\n.end\n"
     text = sensitivity.deck(run, [("xdut.xtia", "xmca.msky130_fd_pr__pfet_01v8"), ("xdut.xtia", "vm_rt1")], 2e-3)
-    assert "xopc a b c d komtrim_opamp_vcm" in text
+    assert "\nxopc a b c d komtrim_opamp_vcm\n" in text
     assert "alter @m.xdut.xtia.xmca.msky130_fd_pr__pfet_01v8[delvto] = $&shift" in text
     assert "alter @m.xdut.xtia.xmca.msky130_fd_pr__pfet_01v8[delvto] = $nominal" in text
     assert "alter v.xdut.xtia.vm_rt1 dc=0.002" in text
-    assert "alter v.xdut.xtia.vm_rt1 dc=0" in text
+    assert "alter v.xdut.xtia.vm_rt1 dc=0\n" in text
     assert text.rstrip().endswith(".end")
 
 

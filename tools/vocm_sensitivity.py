@@ -128,13 +128,14 @@ def instrument(text, scale):
 
 
 def vcm_scale(run_text):
-    match = re.search(r"^xopc .* komtrim_opamp(?:\s+scale=(\S+))?\s*$", run_text, re.M | re.I)
+    match = re.search(r"^xopc .* komtrim_opamp(?:[ \t]+scale=(\S+))?[ \t]*$", run_text, re.M | re.I)
     return match[1] or "1"
 
 
 def deck(run_text, sources, step):
     """The bench deck with its control block replaced by one operating point per source."""
-    body = re.sub(r"^(xopc .* komtrim_opamp)(?:\s+scale=\S+)?\s*$", r"\1_vcm", run_text.split(".control")[0],
+    # [ \t] and not \s, so that the substitution keeps the line's end
+    body = re.sub(r"^(xopc .* komtrim_opamp)(?:[ \t]+scale=\S+)?[ \t]*$", r"\1_vcm", run_text.split(".control")[0],
                   flags=re.M | re.I)
     tail = run_text.split(".endc", 1)[1]
     control = [".option reltol=1e-6", ".control", "op", "let voc = (v(OUTP) + v(OUTN))/2", 'echo "base = $&voc"']

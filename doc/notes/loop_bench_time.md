@@ -36,7 +36,7 @@ The stall is in the time-step control, not in the circuit. The loop deck of ss_h
 | `tran 1u 40u 0 1u uic` | 1,433 to 14.4 us | stopped after 220 s: the outputs moved by about 10 nV between its last points, and its last ten steps were 4 to 67 ns long |
 | `tran 1u 8u 0 1u uic`, every node saved | 106 to 8 us | finished |
 
-`optran` sets both the step and the largest step of its transient to its step argument (ngspice's optran.c), and the step sets the first time step and the breakpoints after the start. So the pseudo-transient with a 1 us step follows the second row: the controller falls into a cycle of short steps at a steady state, and which trajectory it takes depends on the step and the stop time alike. The same three operating points that stalled at the 1 us step (ss_hot, 27 C, 1.62 V, OTRIM -31; -40 C, 1.98 V, OTRIM +-31) were tried with `.option method=gear` added: none of the six decks, trapezoidal or Gear, had finished its first operating point after 7.6 minutes of CPU, when they were stopped.
+`optran` sets both the step and the largest step of its transient to its step argument (ngspice's optran.c), and the step sets the first time step and the breakpoints after the start. So the pseudo-transient with a 1 us step starts as the second row does. That it stalls in the same cycle of short steps at a steady state is inferred from that row, since optran keeps its time points to itself; the third row shows that which trajectory the controller takes depends on the stop time as well as the step. The same three operating points that stalled at the 1 us step (ss_hot, 27 C, 1.62 V, OTRIM -31; -40 C, 1.98 V, OTRIM +-31) were tried with `.option method=gear` added: none of the six decks, trapezoidal or Gear, had finished its first operating point after 7.6 minutes of CPU, when they were stopped.
 
 The bench keeps the 1 us step that CI has run at every corner. Times in the table are wall-clock times of one loop run on a machine loaded by other runs. The range around the corners (doc/notes/crossings.md) was run once outside CI in a copy of the project with `optran 0 0 0 100n 40u 0`, the setting that finished at every stalled point above: all 180 of its runs finished, at about 2 to 4 minutes each with seven runs sharing the machine, against about 1 minute for a run of the committed bench alone.
 
