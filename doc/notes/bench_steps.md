@@ -17,3 +17,5 @@ The clean-clone `.ci/run` at b96c535 took 3,603 s (60.1 minutes, rc 0) on this 8
 The model bench spent about ten minutes a corner in one clocked transient of the whole DAC in transistors through 24 codes, held to steps of 1 ns although it reads only settled holds. The clocked deck (`komtrim.model.clocked_deck`) now allows steps of 5 ns; the clock and code edges stay breakpoints of their sources. On the tt run's deck of that CI run, alone on the machine, the transistor run took 144 s against 330 s, with 4,728 time points against 14,831, and its 48 readings moved by 2.1e-5 LSB at most. `signoff sim signoff/komtrim.toml model --corner tt -j 1` then took 3 min 40 s and gave model_err_lsb 0.008256 (0.0082773 in the CI run) and model_err_bits_lsb 0.030251.
 
 The clean-clone `.ci/run` at c5cc99e, with the 5 ns clocked steps and the loop bench's separate operating point gone, took 3,752 s (62.5 minutes, rc 0), against 3,603 s at b96c535. The model bench fell from 54.3 to 23.5 summed minutes, but the same decks ran slower on the machine in that run: dcsweep 205.9 against 186.4 minutes with no change to it, step 21.5 against 18.2, the Python tests 85 s against 64 s, and the loop 95.5 against 84.2 minutes with one pseudo-transient fewer in thirteen. Summed over every bench it came to 435.9 minutes against 431.8. CI within 60 minutes is therefore not shown on this machine: the work of the run fell by about 38 CPU minutes (the model bench's 31 and about a thirteenth of the loop's), which the slower machine took back.
+
+A shorter dcsweep was tried and not kept. On the tt run deck of the b96c535 CI run, run by hand with ngspice beside an unchanged copy of the deck, the code edge was made 10 ns long with the tick pulse's fall right after its rise (`pulse(0 1 3u 10n 10n 0 3u)`), in place of 200 ps with the fall just before the next edge. The sweep took 1,365 time points in place of 6,895, but 342 s of CPU against 289 s, since a longer first step after each edge needs more Newton iterations. The sweep's time goes into the iterations at its edges, not into its points, so the deck was left as it is.
