@@ -411,4 +411,11 @@ showed. Every figure is from the schematic at the typical corner unless the row 
        c96efdd with the new sizes; the 8 samples of the clean-clone CI run at c5cc99e gave Voc
        0.8984 to 0.9042 V (vocm_mismatch rows met) and a sample sigma of 1.91 mV
        (tools/vocm_samples.py on that run's dcsweep folders).
+   * - 37
+     - Gain tracking was claimed for any transistors. With fast NMOS, slow PMOS and 125 C the
+       core's open-loop gain falls.
+     - minor
+     - README and datasheet claim it for typical, slow and fast transistors only.
+     - none
+     - Documents changed.
 

@@ -7,7 +7,9 @@ registered on the rising CLK edge, decoded while CLK is high and applied by the 
 latches at the falling edge. One LSB is 4.6875 mV differential, and Vod = (code - 127.5) x LSB.
 
 The full-scale current and the feedback resistors are built from one res_high_po unit, so the
-gain is a resistor ratio and tracks over process and temperature. The output common mode is held
+gain is a resistor ratio and tracks over process and temperature with typical, slow and fast
+transistors. With fast NMOS and slow PMOS at 125 C the core's open-loop gain falls, and the gain
+trimmed at 27 C is seen failing the specification's +-1 % there. The output common mode is held
 by triode-region nfet_03v3_nvt devices ratioed against reference devices, whose gate an
 integrator moves until the midpoint of the output tap string equals VCM. A diode and
 cross-coupled load on the first-stage outputs is low in common mode only, so the integral path

@@ -12,7 +12,9 @@ LSBs of 8, 4, 2 and 1 units). The array sinks from the summing nodes of a fully 
 two-stage Miller OTA with a PMOS input pair and res_high_po feedback resistors Rf, which turns the
 steered current into Vod. The output common mode is held at 1.5 x VREF by triode-region
 transistors ratioed against a reference device. Because the full-scale current and Rf share one
-resistor type, the gain is a resistor ratio and tracks over process and temperature. Gain and
+resistor type, the gain is a resistor ratio and tracks over process and temperature with typical,
+slow and fast transistors. With fast NMOS and slow PMOS at 125 C the core's open-loop gain falls,
+and the gain trimmed at 27 C is seen failing the specification's +-1 % there. Gain and
 offset trims are static pins, set once by the production trim procedure.
 
 ## Block diagram
@@ -193,13 +195,14 @@ code, and an error beyond either trim's range, stop the procedure.
 | gain trim range | -4.0 % to +3.75 % (GTRIM 0 to 31) |
 | offset trim range | +-15.5 LSB |
 
-On transistors, the trim bench trims komtrim_analog at 27 C and 1.8 V in each process corner and
-then reads it at the supply and temperature extremes. Over the 16 fixed-seed mismatch samples at
-tt the trimmed offset lies between -0.187 and +0.228 LSB and the trimmed gain error between
--0.109 and +0.090 % (doc/trim_transistors.md gives each sample). On the Verilog-A model, 1,000
-parts with gain errors drawn within +-3.5 % and offsets within +-14 LSB all trim within the
-specification's limits (doc/model_trim.md, `make model-sweeps` at ee4852c, with the model fitted to
-the core before its common-mode loop was redesigned; the sweep has not been run again since).
+On transistors, the trim bench trims komtrim_analog at 27 C and 1.8 V in each of the typical, slow
+and fast process corners and then reads it at the supply and temperature extremes. Over the 16
+fixed-seed mismatch samples at tt the trimmed offset lies between -0.187 and +0.228 LSB and the
+trimmed gain error between -0.109 and +0.090 % (doc/trim_transistors.md gives each sample). On the
+Verilog-A model, 1,000 parts with gain errors drawn within +-3.5 % and offsets within +-14 LSB all
+trim within the specification's limits (doc/model_trim.md, `make model-sweeps` at ee4852c, with the
+model fitted to the core before its common-mode loop was redesigned; the sweep has not been run
+again since).
 
 ## Behavioural model
 
